@@ -1,0 +1,145 @@
+=============================
+pufrise design review
+=============================
+
+1 Scope
+=======
+
+The plan of the macro was reviewed before design by reviewers who had only the
+specification, the locked limits and the plan. Each finding below is a case
+that was shown to fail, with the fix that the design carries and the test or
+run that covers it. No limit of the specification was eased. A second review of
+the plan added case SR-1.
+
+2 Findings
+==========
+
+The table gives each finding, its severity, the fix and its cover. "Covered
+now" names a bench or test that runs in ``make test``. "Later" names the part
+that is not built yet, which stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-1
+     - All 64 cells evaluate at once and draw their charge in under 1 ns from
+       a small island, so the island droops by about a third at ss_cold and
+       the M2 stack loses its headroom.
+     - high
+     - Long-channel P1 and P2 limit the evaluation charge to 0.8 pC, the
+       island holds about 8 pF with decoupling, SETTLE waits until the header
+       gate is at ground, and a droop up to 10% of vdda at ss_cold is allowed.
+       Releasing rows one clock apart is the fallback.
+     - Covered now: the array bench prints the lowest island voltage during
+       evaluation (vddi_min_v) and the M2 difference (dv_m2_mv) at every
+       corner; the energy row at tt; the sleep row at ff_hot.
+   * - DR-2
+     - With selects moving on one edge and le closing on the next, the latch
+       is still open when the next column connects, so about half the bits
+       read as their neighbour's, and bits 62 and 63 fall into DOWN.
+     - high
+     - Row and column change together on a rising edge, le is the high phase
+       of clk and closes on the falling edge, dout is sampled on the next
+       rising edge, READ lasts 66 clocks and rst stays low until key 63 is
+       out.
+     - Covered now: read_errors of the macro bench; the directed sequencer
+       test checks each key bit against its cell with a lagging read bit line.
+   * - DR-3
+     - rst_n pulsed during READ at ss_cold sends the sequencer to SLEEP with
+       the island still charged. A wake right after finds pg already high and
+       evaluates with the header barely on, and no fault is raised.
+     - high
+     - rst_n forces the SLEEP levels but enters DOWN, holding busy for the
+       8-clock discharge, and RAMP accepts pg only after seeing it low.
+     - Covered now: the directed sequencer test (one-clock rst_n pulse in
+       READ, then a wake).
+   * - DR-4
+     - The plan's CPU budget added up to more than its total, and a planted
+       fault on an 8-seed bench alone took about 25 minutes.
+     - high
+     - A main-phase budget of 240 core-minutes and 10 minutes of wall time for
+       each fault; flips at enrollment and the four supply and temperature
+       extremes only; the model split into bits and timing benches; the wake
+       row read from the macro bench.
+     - Covered now: each bench's minutes and the wall time of one whole run
+       are measured and kept in the README.
+   * - DR-5
+     - At ff, 125 C, with vdda at 1.32 V and vddd at 1.08 V, a logic-level
+       enable leaves the starved inverter's pull-up leaking as much as the
+       bias, so the header gate stalls and the cycle ends in FAULT.
+     - medium
+     - Every logic signal is rebuffered by an inverter pair on its receiving
+       rail.
+     - Later: the crossings runs with vddd 0.24 V above and below vdda, on the
+       header bench and the macro (a make target, recorded).
+   * - DR-6
+     - A Norton bias source drives the unloaded ibias pin far above vdda in
+       sleep, and the bias returns through vdda at five times the sleep limit.
+     - medium
+     - The benches feed ibias from a kit PMOS mirror on a supply equal to
+       vdda, and the sleep figure counts that branch.
+     - Covered now: sleep_current at ff_hot, and the row ibias_sleep
+       (ibias no more than 50 mV above vdda in sleep).
+   * - DR-7
+     - A perfect sampled bench prints the same figure for every seed, and
+       signoff refuses the row.
+     - medium
+     - Every sampled bench also prints an analog figure that follows the draw
+       (dv_m2_mv, the mean storage-node difference when delayed-reset falls,
+       or the cycle energy).
+     - Covered now: the array, chips and macro benches.
+   * - DR-8
+     - The clamp empties the island, but the storage nodes discharge through
+       the diode loads only to about a threshold, so a quick second wake can
+       repeat the first key.
+     - medium
+     - Every power-up in the benches starts from a fresh operating point, and
+       M2 is made long enough to settle to the same difference from either
+       old state (SR-1).
+     - Covered now: the remanence case of the cell bench. Later: the
+       remanence run on the whole array at ss_cold (make target).
+   * - DR-9
+     - With the clamp gated on en the island floats low in sleep, and the
+       planned header fault could not move the sleep row.
+     - medium
+     - The header fault is the ibias mirror left conducting in sleep, a
+       microampere against the 200 nA row.
+     - Later: the planted fault, which stands in ``signoff/pending``.
+   * - DR-10
+     - A 10 ns wake pulse between clock edges is never sampled, and a wake
+       held across rst_n starts a cycle nobody asked for.
+     - low
+     - A minimum wake width of 2 clocks, and wake must be seen low after
+       reset before an edge counts.
+     - Covered now: the directed sequencer test (short pulses at four clock
+       phases, wake held across reset).
+   * - DR-11
+     - Mismatch draws follow netlist order, so an extracted tile in the
+       extractor's order would be compared with its schematic under other
+       draws.
+     - medium
+     - The tile bench sorts the extracted devices into the schematic's
+       expansion order before it simulates.
+     - Later: the tile_extracted row.
+   * - DR-12
+     - Without mismatch models every cell is balanced and the response means
+       nothing.
+     - medium
+     - Every row that the array decides has samples.
+     - Covered now: the locked rows themselves.
+   * - SR-1
+     - At ss_cold a prompt second wake starts with the old high storage node
+       about 0.3 V above the other, more than the mismatch, so the cell may
+       latch its previous bit and a wrong bit repeats on every retry. The
+       benches start every power-up fresh and would not see it.
+     - high
+     - The reset generator holds M2 long enough that a cell settles to the
+       same difference from either old state at ss_cold.
+     - Covered now: the remanence figures of the cell bench. Later: array
+       power-ups that start from the residue of the opposite response.
