@@ -28,7 +28,7 @@ $(SYNTH): rtl/pufrise_seq.sv synth/pufrise_seq.ys $(wildcard synth/*.py)
 # ----------------------------------------------------------------------------
 
 key: $(SYNTH)
-	$(SIGNOFF) sim signoff/pufrise.toml macro --corner tt --samples 1
+	$(SIGNOFF) sim signoff/pufrise.toml macro --corner tt --samples 2 -j 2
 	$(PYTHON) -m pufrise.key $(KEY_RUN)
 
 # ----------------------------------------------------------------------------
@@ -41,9 +41,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 logic:
-	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb_pufrise_seq tests/logic/tb_pufrise_seq.sv tests/logic/analog_standin.sv rtl/pufrise_seq.sv
-	vvp -n build/logic/tb_pufrise_seq
+	bash tests/logic/run_logic.sh
 
 signoff: $(SYNTH)
 	@for config in $(CONFIGS); do \

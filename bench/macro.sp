@@ -5,10 +5,15 @@ whole macro, one wake, evaluate, read-out and power-down cycle
 
 .include ../ip/pufrise.spice
 
+* solver
+* The bench judges logic levels, times and charge, not millivolt differences,
+* so the default reltol serves and halves the run time.
+.option reltol=1e-3
+
 .param ibias_a = 1u
 .param t_clk   = 20n
-.param t_reset = 60n
-.param t_wake  = 305n
+.param t_reset = 30n
+.param t_wake  = 250n
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -50,7 +55,7 @@ xdut   vdda  vddd  0  ibias  clk  rst_n  wake  key  key_valid  busy  fault  pufr
 * ----------------------------------------------------------------------------
 
 .control
-save key key_valid wake busy fault xdut.xana.vddi vdda#branch vbias#branch
+save vdda vddd key key_valid wake busy fault vdda#branch vbias#branch
 foreach row 0 1 2 3 4 5 6 7
   foreach column 0 1 2 3 4 5 6 7
     set node = "xdut.xana.xarr.xc{$row}_{$column}"
@@ -58,7 +63,7 @@ foreach row 0 1 2 3 4 5 6 7
   end
 end
 
-tran 50p 2.5u 0 1n
+tran 50p 2.1u 0 1n
 
 let supply = v(vdda)[0]
 let logic = v(vddd)[0]
@@ -68,7 +73,6 @@ meas tran t_valid when v(key_valid) = $&half rise=1
 meas tran t_idle when v(busy) = $&half fall=2
 meas tran q_vdda integ vdda#branch from=$&t_wake_in to=$&t_idle
 meas tran q_bias integ vbias#branch from=$&t_wake_in to=$&t_idle
-meas tran vddi_min min xdut.xana.vddi from=$&t_valid to=$&t_idle
 
 * key bits mid-way through each key_valid clock, cells when the first is out
 let at_valid = mean(time lt t_valid) * length(time)

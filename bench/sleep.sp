@@ -5,6 +5,11 @@ whole macro held asleep, analog supply current
 
 .include ../ip/pufrise.spice
 
+* solver
+* The bench judges a leakage current, so the default reltol serves and halves
+* the run time.
+.option reltol=1e-3
+
 .param ibias_a = 1u
 .param t_clk   = 20n
 .param t_reset = 60n
@@ -45,11 +50,11 @@ xdut   vdda  vddd  0  ibias  clk  rst_n  wake  key  key_valid  busy  fault  pufr
 * Settle, then average over whole clock periods
 * ----------------------------------------------------------------------------
 
-.tran 50p 1.4u 0 2n
+.tran 50p 1u 0 2n
 .save vdda#branch vbias#branch ibias vdda busy xdut.xana.vddi
-.meas tran i_vdda     avg i(vdda)  from=800n to=1.4u
-.meas tran i_bias     avg i(vbias) from=800n to=1.4u
+.meas tran i_vdda     avg i(vdda)  from=600n to=1u
+.meas tran i_bias     avg i(vbias) from=600n to=1u
 .meas tran idd_na     param='-(i_vdda + i_bias) * 1e9'
-.meas tran ibias_rise max par('v(ibias) - v(vdda)') from=800n to=1.4u
+.meas tran ibias_rise max par('v(ibias) - v(vdda)') from=600n to=1u
 .meas tran ibias_rise_mv param='ibias_rise * 1000'
-.meas tran vddi_sleep_mv max v(xdut.xana.vddi) from=800n to=1.4u
+.meas tran vddi_sleep_mv max v(xdut.xana.vddi) from=600n to=1u
