@@ -8,7 +8,7 @@ eight chips powered up once for uniqueness and weight
 .include ../ip/puf_array.spice
 
 .param t_en    = 20n
-.param t_rst   = 700n
+.param t_rst   = 250n
 .param ibias_a = 1u
 
 * ----------------------------------------------------------------------------
@@ -67,7 +67,7 @@ foreach chip 0 1 2 3 4 5 6 7
   end
 end
 
-tran 20p 760n 0 2n
+tran 20p 310n 0 2n
 
 let last = length(time) - 1
 echo "# chips dump" > chips.dump
@@ -77,7 +77,7 @@ foreach chip 0 1 2 3 4 5 6 7
   let supply = {$island}[last]
   let half = supply / 2
   meas tran t_rstd when v($delayed) = $&half fall=1
-  meas tran vmin min v($island) from=700n to=760n
+  meas tran vmin min v($island) from=250n to=310n
   let fall = mean(time lt t_rstd) * length(time)
   set m2 = "m2"
   set final = "final"
