@@ -110,7 +110,8 @@ that is not built yet, which stands in ``signoff/pending``.
      - medium
      - The header fault is the ibias mirror left conducting in sleep, a
        microampere against the 200 nA row.
-     - Later: the planted fault, which stands in ``signoff/pending``.
+     - Covered now: the planted fault header_bias_on (the pass switch tied
+       on), which must fail sleep_current.
    * - DR-10
      - A 10 ns wake pulse between clock edges is never sampled, and a wake
        held across rst_n starts a cycle nobody asked for.
