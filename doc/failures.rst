@@ -45,3 +45,23 @@ clamp enable is now slowed so that it turns on after the header gate is high.
 
 The header bench first loaded pg with an inverter on vdda. The pg input of
 the sequencer is a standard cell on vddd, and the load now sits there.
+
+3 Benches
+=========
+
+3.1 KLU stopped the macro bench at sf_cold
+------------------------------------------
+
+With the KLU solver option the whole-macro transient stopped at sf_cold with
+'timestep too small' on the bias nodes, 33 ns after the header was enabled.
+The same deck with the default sparse solver runs through. KLU saved only
+about 10% of the run time, so it was taken out of the solver options.
+
+3.2 Macro bench measured nothing
+--------------------------------
+
+The first run of the macro bench saved the key and storage nodes but not the
+supplies, so every measure that scaled with v(vdda) failed after 24 minutes of
+simulation. The supplies are saved now. The measures were then developed on a
+saved raw file of one run, outside the sign-off folders, before the bench ran
+again.
