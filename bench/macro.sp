@@ -5,11 +5,6 @@ whole macro, one wake, evaluate, read-out and power-down cycle
 
 .include ../ip/pufrise.spice
 
-* solver
-* The bench judges logic levels, times and charge, not millivolt differences,
-* so the default reltol serves and halves the run time.
-.option reltol=1e-3
-
 .param ibias_a = 1u
 .param t_clk   = 20n
 .param t_reset = 30n

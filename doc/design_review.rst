@@ -102,7 +102,7 @@ that is not built yet, which stands in ``signoff/pending``.
      - Every power-up in the benches starts from a fresh operating point, and
        M2 is made long enough to settle to the same difference from either
        old state (SR-1).
-     - Covered now: the remanence case of the cell bench. Later: the
+     - Covered now: the row remanence of the cell bench (SR-1). Later: the
        remanence run on the whole array at ss_cold (make target).
    * - DR-9
      - With the clamp gated on en the island floats low in sleep, and the
@@ -140,7 +140,12 @@ that is not built yet, which stands in ``signoff/pending``.
        latch its previous bit and a wrong bit repeats on every retry. The
        benches start every power-up fresh and would not see it.
      - high
-     - The reset generator holds M2 long enough that a cell settles to the
-       same difference from either old state at ss_cold.
-     - Covered now: the remanence figures of the cell bench. Later: array
-       power-ups that start from the residue of the opposite response.
+     - The M2 loop gain is held far below one (diode loads of twelve fingers
+       of the N1 width), so during the M2 time that the reset generator sets
+       a cell settles to the same difference from either old state.
+     - Covered now: the row remanence of the cell bench at every corner. The
+       bench latches the cell each way, clamps the island for the 160 ns of
+       DOWN and wakes it at once. At ss_cold a 279 mV residue leaves 0.23 mV
+       in the second M2 difference (schematic, nominal models), against a
+       mean M2 difference of about 12 mV from mismatch. Array power-ups that
+       start from the residue of the opposite response are not built.

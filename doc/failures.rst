@@ -46,18 +46,75 @@ clamp enable is now slowed so that it turns on after the header gate is high.
 The header bench first loaded pg with an inverter on vdda. The pg input of
 the sequencer is a standard cell on vddd, and the load now sits there.
 
-3 Benches
+3 Cell and reset generator
+==========================
+
+3.1 M2 held a latched state
+---------------------------
+
+With minimum-size cross-coupled PMOS (P3, P4) and diode loads of a quarter of
+the pull-down strength, the cell at ss, 1.08 V, -40 C kept a latched state
+through M2 when it started from a 0.3 V remanent difference, so it returned
+its previous bit. P3 and P4 were widened to 0.6/0.3 um for the lowest |Vtp|,
+and the diode loads were made twelve fingers of the N1 geometry, so the M2
+loop gain stays far below one. The cell bench now reads a remanence of
+0.23 mV at ss_cold from a 279 mV residue.
+
+3.2 Evaluation charge over budget
+---------------------------------
+
+The plan allows 0.8 pC for 64 cells (12.5 fC a cell). The cell bench reads
+19 fC at ss_cold, 35 fC at tt and 61 fC at ff_hot, so the row eval_charge is
+unmet. The charge is M2 current through P1, P3 and the diode loads for the M2
+time, plus the M3 pull-up of the winning node. Three re-sizings were tried:
+
+- P1 and P2 lengthened to 2.5 and 5 um. The charge rose to 62 and 75 fC at
+  ff_hot, because the slower M3 pull-up stretched the buffer crowbar, and the
+  remanence grew to 17 to 290 mV.
+- Small diode loads with a short N1. The cell latched in M2 at ss_cold
+  (q held at 0.63 V against 0 V for 200 ns) or kept its old state.
+- P1 at 2 um, P3 and P4 at 0.3/0.3 um, minimum-length N1, three-finger
+  0.45/0.6 um diodes and a MIM-loaded delay chain. This reached 18 to 38.5 fC
+  but doubled the flips at tt (10.9% against 5.9% over four seeds), because
+  N1 and N4 then decide in M3 with their own mismatch. It was not adopted.
+
+At ss_cold P1 is left with about 0.08 V of overdrive, while at ff_hot its M2
+current is about 4.6 times larger, and an inverter chain's delay spreads only
+about 3 times between those corners. The island droop that the budget
+protects stays within its 10% limit (about 5% at tt in the array bench).
+
+3.3 Reset chain with long-channel stages
+----------------------------------------
+
+Long-channel inverters held M2 near 4 ns at every corner, which doubled the
+M2 charge at tt and ff_hot. The stages are now minimum inverters loaded with
+NMOS gate capacitors, so M2 tracks the cell (4.3 ns at ss_cold, 2.8 ns at tt,
+2.1 ns at ff_hot).
+
+3.4 Cell bench measures
+-----------------------
+
+Measures of one transient did not carry to the next after reset, rst_cell
+and rstd follow the island down during power-down so a plain fall=2 caught
+the wrong edge, and the bit line sat at mid rail at the operating point so a
+read 1 was never timed. The bench passes figures through variables, times
+the second power-up with a delay, and starts the bit line low.
+
+4 Benches
 =========
 
-3.1 KLU stopped the macro bench at sf_cold
-------------------------------------------
+4.1 Solver stops in the macro bench at sf_cold
+----------------------------------------------
 
 With the KLU solver option the whole-macro transient stopped at sf_cold with
 'timestep too small' on the bias nodes, 33 ns after the header was enabled.
-The same deck with the default sparse solver runs through. KLU saved only
-about 10% of the run time, so it was taken out of the solver options.
+Without KLU, but with the default reltol of 1e-3 that halves the run time,
+it stopped in the same way at the fall of rstd, when all 64 cells regenerate
+at once. The macro bench runs with the configured gear integration and
+reltol of 1e-4, which passes there, and KLU is not used. The sleep bench,
+which has no such event, keeps reltol at 1e-3.
 
-3.2 Macro bench measured nothing
+4.2 Macro bench measured nothing
 --------------------------------
 
 The first run of the macro bench saved the key and storage nodes but not the

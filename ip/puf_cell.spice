@@ -21,8 +21,9 @@ xmn1   q     qb    vss   vss   sg13_lv_nmos  w=0.15u  l=0.3u
 xmn4   qb    q     vss   vss   sg13_lv_nmos  w=0.15u  l=0.3u
 
 * diode loads, cut by rstd
-* Six fingers of the N1 geometry set the M2 loop gain to 1/6 at every corner.
-* A ratio of 1/4 or more latches in M2 at ss_cold from a 0.3 V remanent start.
+* Twelve fingers of the N1 width hold the M2 loop gain far below one at every
+* corner. A ratio of 1/4 or more latches in M2 at ss_cold from a 0.3 V
+* remanent start.
 xmn2   q     q     nl    vss   sg13_lv_nmos  w=1.8u   l=0.3u  ng=12
 xmn3   nl    rstd  vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmn5   qb    qb    nlb   vss   sg13_lv_nmos  w=1.8u   l=0.3u  ng=12
