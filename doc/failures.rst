@@ -122,3 +122,15 @@ supplies, so every measure that scaled with v(vdda) failed after 24 minutes of
 simulation. The supplies are saved now. The measures were then developed on a
 saved raw file of one run, outside the sign-off folders, before the bench ran
 again.
+
+4.3 Operating points that did not converge
+------------------------------------------
+
+The first whole sign-off run failed in three ways: the array's operating point
+at ss, 1.32 V, -40 C did not converge for two of eight seeds (gmin and source
+stepping both failed), the macro's operating point at ss_cold did not converge
+and its transient then ran past the 30-minute time-out, and one macro run at
+ff_hot stopped with 'timestep too small'. Every node now has 1 Tohm to ground
+(the rshunt option), which lets the operating points converge at once, and
+the macro bench may run for 60 minutes. The next whole run completed every
+bench at every corner.

@@ -45,7 +45,39 @@ standard cells.
 
 ## 2 Results
 
-RESULTS
+The table below gives the figures of the whole sign-off run of 2026-12-23
+(`signoff run signoff/pufrise.toml` on a clean clone, report in
+build/signoff/pufrise/report.json). Every figure is from the schematic:
+hand-written transistor subcircuits, the sequencer as kit standard cells, and
+the kit's mismatch models with signoff's fixed seeds. Nothing is from a model
+or an extracted layout yet.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| readout_typical | 0 errors | 0 | tt, seeds 1 and 2 | met |
+| readout | 0 errors | 0 | five corners, 2 seeds | met |
+| wake_time | at most 1000 ns | 300.4 ns | worst of five corners | met |
+| energy | at most 30 pJ | 15.0 pJ | tt, worst seed | met |
+| sleep_current | at most 200 nA | 175.7 nA | ff_hot | met |
+| flips | mean at most 5% | 10.2% | ss_cold, mean of 8 seeds (7.0% at ff_hot, the best corner) | missed |
+| uniqueness | 42 to 58% | 49.4 and 51.5% | tt, 2 seeds | met |
+| weight | 40 to 60% | 50.4% | tt, 2 seeds | met |
+| logic_reset | 0 unknown | 0 | directed test in Icarus | met |
+| tile_extracted, model_wake, model_bits, logic_bench, logic_checks, flow_route, flow_slack | | not built | | pending |
+
+The project adds rows of its own for the plan's budgets.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| pg_threshold | at least 90% of vdda | 99.85% | worst of five corners | met |
+| ramp_time | at most 300 ns | 37.7 ns | ss_cold | met |
+| island_droop | at most 10% | 6.5% | worst corner and seed | met |
+| eval_charge | at most 12.5 fC | 61.1 fC | ff_hot (19.3 fC at ss_cold) | missed |
+| remanence | at most 1 mV | 0.23 mV | ss_cold | met |
+| ibias_sleep | at most 50 mV | -0.17 mV | ff_hot | met |
+
+Every open item stands in `signoff/pending` with its reason, so the run ends
+SIGNOFF OPEN.
 
 ## 3 Use
 
@@ -73,7 +105,24 @@ runs `make test`.
 
 ## 5 Run time
 
-RUNTIME
+The benches took the times below, each measured with `signoff sim` at the
+corner shown while nothing else ran, and the whole sign-off run on 8 cores.
+
+| Bench | Runs in CI | Minutes a run |
+|---|---|---|
+| macro | 5 corners, 2 seeds | 24 at tt (measured with a 2.5 us stop, now 2.1 us), about 28 under a full run |
+| sleep | ff_hot | 2.7 |
+| array | 5 corners, 8 seeds | 1.5 at tt |
+| chips | tt, 2 seeds | 2.9 |
+| header | 5 corners | 0.03 |
+| cell | 5 corners | 0.1 |
+| reset | once | 0.05 |
+
+One whole `make test` took 41 minutes of wall time and 277 core-minutes,
+against the plan's aim of 30 minutes and 240 core-minutes for the main phase.
+The macro bench alone takes about 190 of those core-minutes against its budget of 70,
+because the whole macro is about 4000 transistors over 2.1 us at reltol 1e-4.
+With reltol 1e-3 it stopped at sf_cold (pufrise design failures, Section 4.1). The planted fault took 3 minutes.
 
 ## 6 Documents
 
