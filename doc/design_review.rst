@@ -68,7 +68,9 @@ that is not built yet, which stands in ``signoff/pending``.
        extremes only; the model split into bits and timing benches; the wake
        row read from the macro bench.
      - Covered now: each bench's minutes and the wall time of one whole run
-       are measured and kept in the README.
+       are measured and kept in the README. The whole run of 2026-12-23 took
+       41 minutes and 277 core-minutes, over the budget, chiefly from the
+       macro bench (about 190 core-minutes against 70).
    * - DR-5
      - At ff, 125 C, with vdda at 1.32 V and vddd at 1.08 V, a logic-level
        enable leaves the starved inverter's pull-up leaking as much as the
