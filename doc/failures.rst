@@ -64,8 +64,10 @@ loop gain stays far below one. The cell bench now reads a remanence of
 ---------------------------------
 
 The plan allows 0.8 pC for 64 cells (12.5 fC a cell). The cell bench reads
-19 fC at ss_cold, 35 fC at tt and 61 fC at ff_hot, so the row eval_charge is
-unmet. The charge is M2 current through P1, P3 and the diode loads for the M2
+16 fC at ss_cold, 25 fC at tt and 41 fC at ff_hot with mismatch seeds 1 and
+2, so the row eval_charge is unmet. With nominal models the balanced cell
+hung near metastability in M3 and read up to 61 fC, so the row now takes
+samples. The charge is M2 current through P1, P3 and the diode loads for the M2
 time, plus the M3 pull-up of the winning node. Three re-sizings were tried:
 
 - P1 and P2 lengthened to 2.5 and 5 um. The charge rose to 62 and 75 fC at

@@ -72,7 +72,7 @@ The project adds rows of its own for the plan's budgets.
 | pg_threshold | at least 90% of vdda | 99.85% | worst of five corners | met |
 | ramp_time | at most 300 ns | 37.7 ns | ss_cold | met |
 | island_droop | at most 10% | 6.5% | worst corner and seed | met |
-| eval_charge | at most 12.5 fC | 61.1 fC | ff_hot (19.3 fC at ss_cold) | missed |
+| eval_charge | at most 12.5 fC | 41.0 fC | ff_hot, 2 seeds (16.4 fC at ss_cold), from `signoff sim` of the cell bench | missed |
 | remanence | at most 1 mV | 0.23 mV | ss_cold | met |
 | ibias_sleep | at most 50 mV | -0.17 mV | ff_hot | met |
 
