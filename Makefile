@@ -7,11 +7,13 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SYNTH    := build/synth/pufrise_seq.spice
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := build/layout/puf_cell.gds build/layout/puf_tile.gds
 KEY_RUN  := build/signoff/pufrise.sim.macro/spec/macro/tt_sample_1
 
-.PHONY: all synth key test pytest logic signoff clean
+.PHONY: all synth layout key test pytest logic signoff clean
 
-all: synth
+all: synth layout
 
 # ----------------------------------------------------------------------------
 # Sequencer gate netlist
@@ -22,6 +24,17 @@ synth: $(SYNTH)
 $(SYNTH): rtl/pufrise_seq.sv synth/pufrise_seq.ys $(wildcard synth/*.py)
 	mkdir -p build/synth
 	yosys -q -s synth/pufrise_seq.ys -l build/synth/yosys.log
+
+# ----------------------------------------------------------------------------
+# Layout of puf_cell and puf_tile
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/puf_tile.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/puf_tile.tcl < /dev/null > build/layout.log 2>&1 && test -s build/layout/puf_tile.gds || { tail -20 build/layout.log; exit 1; }
+	@tail -1 build/layout.log
 
 # ----------------------------------------------------------------------------
 # Main job: one wake cycle of the whole macro at typical
@@ -43,7 +56,7 @@ pytest:
 logic:
 	bash tests/logic/run_logic.sh
 
-signoff: $(SYNTH)
+signoff: $(SYNTH) $(LAYOUT)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
