@@ -31,14 +31,19 @@ set singles {
 # Drains and sources of a device row are wired on Metal1 into a channel of
 # horizontal Metal2 tracks on one side of the row, gates into a channel on
 # the other side. Vertical Metal3 straps join a net's tracks. Tracks are
-# listed from the devices outward. A qb-side net shares the track of its
-# q-side twin wherever a channel does not list it.
+# listed from the devices outward, and - is an empty track.
+#
+# q and qb share their home track, each on its own half, so both see the same
+# neighbours. Where one crosses into the other half it takes its own track
+# (qx, qbx). Other qb-side nets share the track of their q-side twin, and
+# every track is extended to the mirror image of its twin's, so both halves
+# carry equal metal.
 
 set channel(n_sd)    {nl  q   qn  bl}
-set channel(n_gate)  {q   qb  wl  rstd}
-set channel(p_gate)  {q   qb  wlb rst}
+set channel(n_gate)  {q   qx  qbx  -  wl   rstd}
+set channel(p_gate)  {q   qx  qbx  -  wlb  rst}
 set channel(p_sd)    {pq  q   qn  bl}
-set twin             {qb q  qbn qn  pqb pq  nlb nl}
+set twin             {q qb  qb q  qn qbn  qbn qn  pq pqb  pqb pq  nl nlb  nlb nl}
 set strap            {q -0.45  qb 0.45  qn -1.05  qbn 1.05}
 set full_width       {rst rstd wl wlb}
 
@@ -229,6 +234,14 @@ set height   [expr {$top + $to_rail}]
 
 load puf_cell -silent
 
+proc lane {name_channel net x} {
+    global channel twin
+    if {$net in {q qb}} {
+        return [expr {($net eq "q") == ($x < 0) ? "q" : "${net}x"}]
+    }
+    return [expr {$net in $channel($name_channel) ? $net : [dict get $twin $net]}]
+}
+
 # One device with its Metal1 to the rails or to a via on its track.
 proc place_device {name x flip nets} {
     global kinds terminals y track channel twin height runs
@@ -254,11 +267,11 @@ proc place_device {name x flip nets} {
         } elseif {$net eq "vddi"} {
             rect m1 [expr {$px - $half}] $py [expr {$px + $half}] $height
         } else {
-            set lane [expr {$net in $channel($name_channel) ? $net : [dict get $twin $net]}]
+            set lane [lane $name_channel $net $px]
             set ty $track($name_channel,$lane)
             rect m1 [expr {$px - $half}] $py [expr {$px + $half}] $ty
             via1 $px $ty
-            lappend runs($name_channel,$net) [list $px $ty]
+            lappend runs($name_channel,$lane,$net) [list $px $ty]
         }
     }
 }
@@ -273,24 +286,35 @@ foreach {name kind width length fingers nets} $singles {
 
 # tracks, straps and the bit line
 foreach key [array names runs] {
-    lassign [split $key ,] name_channel net
+    lassign [split $key ,] name_channel lane net
     set xs [lmap point $runs($key) {lindex $point 0}]
-    set ty [lindex $runs($key) 0 1]
+    set lane_y($key) [lindex $runs($key) 0 1]
     if {[dict exists $strap $net]} {
         lappend xs [dict get $strap $net]
-        lappend stops($net) $ty
+        lappend stops($net) $lane_y($key)
     }
     if {$net eq "bl"} {
         lappend xs $bit_line
-        lappend stops(bl) $ty
+        lappend stops(bl) $lane_y($key)
     }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    set span($key) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]]
     if {$net in $full_width} {
-        set x1 [expr {$cell_left + 0.15}]
-        set x2 [expr {$cell_right - 0.15}]
+        set span($key) [list [expr {$cell_left + 0.15}] [expr {$cell_right - 0.15}]]
     }
-    rect m2 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+}
+foreach key [array names runs] {
+    lassign [split $key ,] name_channel lane net
+    lassign $span($key) x1 x2
+    if {[dict exists $twin $net]} {
+        set other [expr {$lane eq "qx" ? "qbx" : $lane eq "qbx" ? "qx" : $lane}]
+        set mirror "$name_channel,$other,[dict get $twin $net]"
+        if {[info exists span($mirror)]} {
+            lassign $span($mirror) m1 m2
+            set x1 [expr {min($x1, -$m2)}]
+            set x2 [expr {max($x2, -$m1)}]
+        }
+    }
+    rect m2 $x1 [expr {$lane_y($key) - 0.1}] $x2 [expr {$lane_y($key) + 0.1}]
 }
 foreach net [array names stops] {
     if {$net eq "bl"} {

@@ -10,6 +10,7 @@ import numpy as np
 from . import dump, metrics
 
 CELLS = 64
+TILE_CELLS = 16
 ENROLL = "enroll"
 # A storage node pair closer than this share of the island supply has not resolved.
 RESOLVED_SHARE = 0.5
@@ -18,13 +19,13 @@ HIGH_SHARE = 0.7
 LOW_SHARE = 0.3
 
 
-def response(record, name="final"):
+def response(record, name="final", cells=CELLS):
     """Bits of one power-up: 1 where v(q) > v(qb)."""
-    return (record.field(name, CELLS) > 0).astype(np.uint8)
+    return (record.field(name, cells) > 0).astype(np.uint8)
 
 
-def unresolved(record):
-    return int(np.count_nonzero(np.abs(record.field("final", CELLS)) < RESOLVED_SHARE * record.scalar("vdd")))
+def unresolved(record, cells=CELLS):
+    return int(np.count_nonzero(np.abs(record.field("final", cells)) < RESOLVED_SHARE * record.scalar("vdd")))
 
 
 def array(passes):
@@ -81,7 +82,18 @@ def macro(passes):
     return figures
 
 
-BENCHES = {"array": array, "chips": chips, "macro": macro}
+def powerup(passes):
+    """Unresolved cells and the M2 difference of one tile power-up."""
+    if len(passes) != 1:
+        raise dump.DumpError(f"the powerup dump holds {len(passes)} passes, not one")
+    record = passes[0]
+    return {
+        "unresolved_cells": unresolved(record, TILE_CELLS),
+        "dv_m2_mv": 1000.0 * float(np.mean(np.abs(record.field("m2", TILE_CELLS)))),
+    }
+
+
+BENCHES = {"array": array, "chips": chips, "macro": macro, "powerup": powerup}
 
 
 def main(argv=None):
