@@ -11,7 +11,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/puf_cell.gds build/layout/puf_tile.gds
 KEY_RUN  := build/signoff/pufrise.sim.macro/spec/macro/tt_sample_1
 
-.PHONY: all synth layout key test pytest logic signoff clean
+.PHONY: all synth layout pictures key test pytest logic signoff clean
 
 all: synth layout
 
@@ -35,6 +35,10 @@ $(LAYOUT) &: layout/puf_tile.tcl
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/puf_tile.tcl < /dev/null > build/layout.log 2>&1 && test -s build/layout/puf_tile.gds || { tail -20 build/layout.log; exit 1; }
 	@tail -1 build/layout.log
+
+pictures: $(LAYOUT)
+	klayout -zz -rd gds=build/layout/puf_cell.gds -rd png=doc/puf_cell.png -rd width=900 -r layout/picture.py
+	klayout -zz -rd gds=build/layout/puf_tile.gds -rd png=doc/puf_tile.png -rd width=900 -r layout/picture.py
 
 # ----------------------------------------------------------------------------
 # Main job: one wake cycle of the whole macro at typical

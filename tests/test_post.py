@@ -51,6 +51,19 @@ def test_macro_hides_wake_time_when_bit_zero_is_wrong():
     assert found["read_errors"] == 4
 
 
+def test_powerup_of_known_dump():
+    found = figures("powerup", "powerup_known.dump")
+    # 0.3 V and 0.59 V are under half of 1.2 V, 0.61 V is not
+    assert found["unresolved_cells"] == 2
+    # |m2| steps 4, 8, 12, 16, 20 mV over the 16 cells: 3 rounds and 4 mV
+    assert found["dv_m2_mv"] == pytest.approx((3 * 60 + 4) / 16)
+
+
+def test_array_dump_is_no_powerup_dump():
+    with pytest.raises(dump.DumpError):
+        figures("powerup", "array_known.dump")
+
+
 @pytest.mark.parametrize("name", ["array_truncated.dump", "array_garbled.dump", "array_short_row.dump", "array_bad_count.dump"])
 def test_broken_dumps_raise(name):
     with pytest.raises(dump.DumpError):

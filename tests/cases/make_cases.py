@@ -52,8 +52,17 @@ def macro_known():
             numbers("final", [1.2 * sign for sign in signs]), "end 1"]
 
 
+def powerup_known():
+    # cell 6 stops at a quarter of the island, cells 2 and 11 at 0.59 V and 0.61 V
+    final = [1.2 if bit == "1" else -1.2 for bit in PATTERN[:16]]
+    final[6], final[2], final[11] = 0.3, 0.59, -0.61
+    m2 = [0.004 * (index % 5 + 1) * (1 if index % 2 else -1) for index in range(16)]
+    return ["pass powerup", "vdd 1.2", numbers("m2", m2), numbers("final", final), "end 1"]
+
+
 def main():
-    cases = {"array_known.dump": array_known(), "chips_known.dump": chips_known(), "macro_known.dump": macro_known()}
+    cases = {"array_known.dump": array_known(), "chips_known.dump": chips_known(), "macro_known.dump": macro_known(),
+             "powerup_known.dump": powerup_known()}
     good = array_known()
     cases["array_truncated.dump"] = good[:-3]
     cases["array_garbled.dump"] = [line.replace("0.011", "0.0x1", 1) for line in good]
