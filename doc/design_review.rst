@@ -95,7 +95,9 @@ that is not built yet, which stands in ``signoff/pending``.
      - Every sampled bench also prints an analog figure that follows the draw
        (dv_m2_mv, the mean storage-node difference when delayed-reset falls,
        or the cycle energy).
-     - Covered now: the array, chips and macro benches.
+     - Covered now: the array, chips and macro benches, the tile bench
+       (dv_m2_mv and m2_shift_mv beside diff_pct) and the powerup bench
+       (dv_m2_mv beside unresolved_cells).
    * - DR-8
      - The clamp empties the island, but the storage nodes discharge through
        the diode loads only to about a threshold, so a quick second wake can
@@ -128,8 +130,12 @@ that is not built yet, which stands in ``signoff/pending``.
        draws.
      - medium
      - The tile bench sorts the extracted devices into the schematic's
-       expansion order before it simulates.
-     - Later: the tile_extracted row.
+       expansion order before it simulates. Both tiles are simulated with
+       junction areas given, because the kit's models draw from other random
+       numbers when areas are left to them.
+     - Covered now: the tile_extracted row, and tests/test_netlist.py, in
+       which the schematic, shuffled with its fingers split and sorted back,
+       gives 0% and equal M2 differences against itself.
    * - DR-12
      - Without mismatch models every cell is balanced and the response means
        nothing.

@@ -136,3 +136,51 @@ ff_hot stopped with 'timestep too small'. Every node now has 1 Tohm to ground
 (the rshunt option), which lets the operating points converge at once, and
 the macro bench may run for 60 minutes. The next whole run completed every
 bench at every corner.
+
+5 Layout
+========
+
+5.1 Extracted tile leaned towards one bit
+-----------------------------------------
+
+The first drawn cell gave qb 16.6 fF and q 12.5 fF. The track of qb in each
+gate channel lay next to the word-line tracks, and qbn ran beside qb over the
+whole qb half to reach the bit-line gate. In the tile bench the M2 difference
+of every cell moved by 4.5 to 7.1 mV towards q, and 17.2% of the bits
+differed from the schematic (tt, mean of 8 seeds). q and qb now share their
+home tracks, take short crossing tracks of their own, and every track of the
+q half is extended to the mirror image of its qb twin. The channels also keep
+q apart from qn. The extracted cell carries 10.9 fF on q and 11.1 fF on qb,
+and the tile bench reads 1.6% (mean of 8 seeds, 0 to 6.25%).
+
+5.2 Extracted and schematic tiles drew unlike mismatch
+------------------------------------------------------
+
+With its devices sorted into schematic order the extracted tile still gave
+M2 differences unrelated to the schematic's, and 56% of the bits differed.
+The kit's MOS models take a device's draw from another set of random numbers
+when source and drain areas are given than when the model computes them, so
+an extracted device never got its schematic twin's draw. Both tiles are now
+simulated with areas given: the extracted ones, and for the schematic those
+that the model computes itself. The schematic, shuffled with its fingers split
+and sorted back, gives 0% and equal M2 differences against itself.
+
+5.3 Metal2 area at the rail vias
+--------------------------------
+
+The first tile had 30 Metal2 minimum-area errors (M2.d) where the Metal3
+lines of the ring join the Metal1 rails, because the Metal2 between Via1 and
+Via2 was only the size of the vias. It is now 0.4 by 0.4 um.
+
+5.4 Drawn cell keeps more of its previous state
+-----------------------------------------------
+
+With the extracted cell in the cell bench (tt, seeds 1 and 2) the remanence
+is 11.6 mV against the row's 1 mV (0.00001 mV on the schematic), and the
+evaluation charge is 54 fC against 25 fC on the schematic. A first drawn cell
+with q coupled 3.8 fF to qn gave 24.9 mV. The minimum-width devices get
+dogbone contacts, so their junction areas are about twice those that the
+model assumes for a schematic, and each storage node carries about 11 fF of
+extracted capacitance that the schematic has no estimate for. The storage
+nodes therefore start the second wake with 135 mV instead of 93 mV. This is
+open and stands in signoff/pending.

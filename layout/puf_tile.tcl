@@ -39,10 +39,10 @@ set singles {
 # every track is extended to the mirror image of its twin's, so both halves
 # carry equal metal.
 
-set channel(n_sd)    {nl  q   qn  bl}
+set channel(n_sd)    {q   nl  qn  bl}
 set channel(n_gate)  {q   qx  qbx  -  wl   rstd}
 set channel(p_gate)  {q   qx  qbx  -  wlb  rst}
-set channel(p_sd)    {pq  q   qn  bl}
+set channel(p_sd)    {q   pq  qn  bl}
 set twin             {q qb  qb q  qn qbn  qbn qn  pq pqb  pqb pq  nl nlb  nlb nl}
 set strap            {q -0.45  qb 0.45  qn -1.05  qbn 1.05}
 set full_width       {rst rstd wl wlb}
@@ -76,6 +76,7 @@ proc via1 {x y} {
     set x [grid $x]
     set y [grid $y]
     box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    # The kit's via1_draw checks the box size in internal units.
     units internal
     sg13g2::via1_draw vert
     units microns
@@ -105,7 +106,8 @@ proc pin {name layer x1 y1 x2 y2 index} {
     select clear
 }
 
-# Rectangles of one layer in a saved cell, in um, sorted by x.
+# Rectangles of one layer in a saved cell, in um, sorted by x. The generator
+# returns no contact positions, so they are read back from its cell.
 proc mag_rects {path layer} {
     set found {}
     set current ""

@@ -34,6 +34,7 @@ standard cells.
 |---|---|---|
 | puf_cell | vddi | 16T cell: reset pull-ups, cross-coupled pair, diode loads cut by delayed reset, equal output inverters, bit-line transmission gate |
 | puf_array | vddi | 10 by 10 cells, ring held in reset, word-line drivers on vddi |
+| puf_tile | vddi | 6 by 6 slice of puf_array (4 by 4 active cells and ring), drawn with puf_cell in `layout/` |
 | puf_rstgen | vddi | Eight inverters, rst_cell at tap 2 and rstd at tap 8 |
 | puf_header | vdda | PMOS header with a current-starved driver from ibias, island decoupling and clamp |
 | puf_pgood | vdda | Schmitt trigger with keeper on vddi, pg output |
@@ -47,10 +48,13 @@ standard cells.
 
 The table below gives the figures of the whole sign-off run of 2026-12-23
 (`signoff run signoff/pufrise.toml` on a clean clone, report in
-build/signoff/pufrise/report.json). Every figure is from the schematic:
+build/signoff/pufrise/report.json). Those figures are from the schematic:
 hand-written transistor subcircuits, the sequencer as kit standard cells, and
-the kit's mismatch models with signoff's fixed seeds. Nothing is from a model
-or an extracted layout yet.
+the kit's mismatch models with signoff's fixed seeds. puf_cell and puf_tile
+have since been drawn, and the configuration now simulates the extracted
+cell in every bench. The tile_extracted row and the cell figures marked
+extracted were measured with `signoff sim` after that. The other rows have
+not been run again on the extracted cell.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -63,7 +67,8 @@ or an extracted layout yet.
 | uniqueness | 42 to 58% | 49.4 and 51.5% | tt, 2 seeds | met |
 | weight | 40 to 60% | 50.4% | tt, 2 seeds | met |
 | logic_reset | 0 unknown | 0 | directed test in Icarus | met |
-| tile_extracted, model_wake, model_bits, logic_bench, logic_checks, flow_route, flow_slack | | not built | | pending |
+| tile_extracted | mean at most 10% | 1.6% | tt, mean of 8 seeds (0 to 6.25%), extracted tile against its schematic | met |
+| model_wake, model_bits, logic_bench, logic_checks, flow_route, flow_slack | | not built | | pending |
 
 The project adds rows of its own for the plan's budgets.
 
@@ -72,24 +77,37 @@ The project adds rows of its own for the plan's budgets.
 | pg_threshold | at least 90% of vdda | 99.85% | worst of five corners | met |
 | ramp_time | at most 300 ns | 37.7 ns | ss_cold | met |
 | island_droop | at most 10% | 6.5% | worst corner and seed | met |
-| eval_charge | at most 12.5 fC | 41.0 fC | ff_hot, 2 seeds (16.4 fC at ss_cold), from `signoff sim` of the cell bench | missed |
-| remanence | at most 1 mV | 0.23 mV | ss_cold | met |
+| eval_charge | at most 12.5 fC | 41.0 fC | ff_hot, 2 seeds (16.4 fC at ss_cold), from `signoff sim` of the cell bench; 54.2 fC at tt on the extracted cell | missed |
+| remanence | at most 1 mV | 0.23 mV | ss_cold on the schematic; 11.6 mV at tt on the extracted cell | missed |
 | ibias_sleep | at most 50 mV | -0.17 mV | ff_hot | met |
 
 Every open item stands in `signoff/pending` with its reason, so the run ends
 SIGNOFF OPEN.
+
+The drawn tile has its own configuration, signoff/puf_tile.toml, which ends
+SIGNOFF PASS with the results below (`signoff run signoff/puf_tile.toml`).
+
+| Check or row | Limit | Result | Where |
+|---|---|---|---|
+| drc | 0 errors | 0 | puf_cell and puf_tile, kit KLayout deck |
+| lvs | match | match | puf_cell and puf_tile |
+| tile_resolved | at most 0 cells | 0 | tt, ss_cold and ff_hot, 2 seeds each, extracted tile |
+
+The layout and its verification are described in doc/layout.rst.
 
 ## 3 Use
 
 Two commands cover the work:
 
 ```
+make layout  # draw puf_cell and puf_tile into build/layout with Magic
 make key     # synthesise the sequencer, run one wake cycle of the whole macro at tt, print the key, wake time and energy
 make test    # pytest, the directed sequencer test, and signoff run on every configuration in signoff/
 ```
 
 `make key` runs the macro bench at tt with two mismatch seeds and prints the
-key of the first.
+key of the first. `make pictures` renders doc/puf_cell.png and
+doc/puf_tile.png with KLayout.
 
 ## 4 Sign-off
 
@@ -99,9 +117,9 @@ whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason, and the macro is not
 signed off while any does.
 
-Other tools used: ngspice 45 with the kit's OSDI models, Yosys, Icarus
-Verilog, Python 3 with numpy and pytest. `.ci/run` installs what it can and
-runs `make test`.
+Other tools used: ngspice 45 with the kit's OSDI models, Magic with the kit's
+device generators, KLayout, Yosys, Icarus Verilog, Python 3 with numpy and
+pytest. `.ci/run` installs what it can and runs `make test`.
 
 ## 5 Run time
 
@@ -117,6 +135,8 @@ corner shown while nothing else ran, and the whole sign-off run on 8 cores.
 | header | 5 corners | 0.03 |
 | cell | 5 corners | 0.1 |
 | reset | once | 0.05 |
+| tile | tt, 8 seeds | 1.3 CPU minutes for all 8 seeds (two power-ups each), 2.0 for the planted fault with its layout build |
+| powerup (puf_tile) | 3 corners, 2 seeds | 0.4 CPU minutes a corner |
 
 One whole `make test` took 41 minutes of wall time and 277 core-minutes,
 against the plan's aim of 30 minutes and 240 core-minutes for the main phase.
@@ -128,3 +148,4 @@ With reltol 1e-3 it stopped at sf_cold (pufrise design failures, Section 4.1). T
 
 - doc/design_review.rst: findings of the plan's review and where each is covered.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/layout.rst: the drawn cell and tile, their matching and verification.
