@@ -17,6 +17,9 @@ between a vss rail with substrate taps and a vddi rail with well taps. Every
 device size is taken from one table at the top of the script, which holds the
 sizes of ip/puf_cell.spice. Placement and wiring are computed from the
 generated devices, so a re-sized cell is an edit of that table and a rerun.
+Two other size sets, with channels of 1 to 3 um, widths up to 1 um and three
+or four diode-load fingers, were drawn that way, and both passed DRC and LVS
+against a schematic of the same sizes.
 
 Drains and sources of each row are wired on Metal1 into a channel of
 horizontal Metal2 tracks on the outer side of the row, and gates into a

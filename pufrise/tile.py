@@ -15,6 +15,8 @@ from . import dump, netlist, post
 
 TOP = "puf_tile"
 PROBE = re.compile(r"\b(xtile\.xc\d+_\d+)\.(qb|q)\b")
+# ngspice can report these and still exit with 0
+TROUBLE = re.compile(r"(?im)^\s*error\b|failed!|timestep too small|simulation\(s\) aborted")
 
 
 def deck(body, header, options, tile, title):
@@ -44,6 +46,9 @@ def simulate(folder, text):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}), see run.log")
+    trouble = TROUBLE.search((folder / "run.log").read_text(errors="replace"))
+    if trouble:
+        raise RuntimeError(f"ngspice reported '{trouble.group(0).strip()}' in {folder}, see run.log")
     passes = dump.read(folder / "powerup.dump")
     if len(passes) != 1:
         raise dump.DumpError(f"{folder}: the powerup dump holds {len(passes)} passes, not one")

@@ -172,10 +172,14 @@ def test_schematic_against_itself_differs_nowhere(schematic, tmp_path):
     assert figures["unresolved_cells"] == 0
 
 
-def test_failed_simulation_fails_the_bench(schematic, tmp_path):
+@pytest.mark.parametrize("old, new", [
+    pytest.param("puf_rstgen\n", "puf_rstgen_missing\n", id="unknown subcircuit"),
+    pytest.param("fall=1", "fall=5", id="failed measure"),
+])
+def test_failed_simulation_fails_the_bench(schematic, tmp_path, old, new):
     subckts, flat = schematic
     deck = tmp_path / "broken.sp"
-    deck.write_text((ROOT / "bench" / "powerup.sp").read_text().replace("puf_rstgen\n", "puf_rstgen_missing\n", 1))
+    deck.write_text((ROOT / "bench" / "powerup.sp").read_text().replace(old, new, 1))
     code, figures = run_tile(tmp_path / "run", extraction_like(flat, subckts["puf_tile"].ports), deck)
     assert code != 0
     assert "diff_pct" not in figures
