@@ -172,7 +172,16 @@ The first tile had 30 Metal2 minimum-area errors (M2.d) where the Metal3
 lines of the ring join the Metal1 rails, because the Metal2 between Via1 and
 Via2 was only the size of the vias. It is now 0.4 by 0.4 um.
 
-5.4 Drawn cell keeps more of its previous state
+5.4 Tile power-up stopped at ss_cold
+------------------------------------
+
+With the header gate driven through 1 kohm and no other load, the schematic
+tile stopped at ss_cold (seed 1) with 'timestep too small' on hgate, 16 ns
+into the gate ramp. The gate now carries the 10 fF wire load of the header's
+gate, and the tile bench runs at ss_cold and ff_hot as well (0% and 3.1%,
+two seeds each, outside CI).
+
+5.5 Drawn cell keeps more of its previous state
 -----------------------------------------------
 
 With the extracted cell in the cell bench (tt, seeds 1 and 2) the remanence

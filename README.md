@@ -135,7 +135,7 @@ corner shown while nothing else ran, and the whole sign-off run on 8 cores.
 | header | 5 corners | 0.03 |
 | cell | 5 corners | 0.1 |
 | reset | once | 0.05 |
-| tile | tt, 8 seeds | 1.3 CPU minutes for all 8 seeds (two power-ups each), 2.0 for the planted fault with its layout build |
+| tile | tt, 8 seeds | 1.5 CPU minutes for all 8 seeds (two power-ups each), 3.6 for the planted fault with its layout build |
 | powerup (puf_tile) | 3 corners, 2 seeds | 0.4 CPU minutes a corner |
 
 One whole `make test` took 41 minutes of wall time and 277 core-minutes,
