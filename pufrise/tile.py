@@ -68,7 +68,7 @@ def compare(extracted, schematic):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pufrise.tile", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m pufrise.tile", description="Extracted puf_tile against its schematic, one seed")
     parser.add_argument("deck", help="plain power-up deck that instantiates xtile")
     parser.add_argument("schematic", nargs="+", help="SPICE files of the tile's schematic")
     parser.add_argument("--options", default="", help="ngspice options, as in the configuration's [spice]")
