@@ -5,29 +5,36 @@
 .subckt puf_cell vddi vss rst rstd wl wlb bl
 
 * reset pull-ups
-* Long channel sets the M2 current. Longer cuts static charge but adds channel
-* charge drawn from vddi at each rst fall (about 1.4 fC per device here).
-xmp1   pq    rst   vddi  vddi  sg13_lv_pmos  w=0.15u  l=1.2u
-xmp2   pqb   rst   vddi  vddi  sg13_lv_pmos  w=0.15u  l=1.2u
+* Long channel sets the M2 current. In triode the width mismatch of 4 nm
+* turns into a current-factor error, so the width is 0.3 um (1.3%). A wider
+* or longer device draws so much channel charge from vddi as rst falls that
+* the island sags at the start of M2 and the flips at 1.08 V double.
+xmp1   pq    rst   vddi  vddi  sg13_lv_pmos  w=0.3u   l=2.4u
+xmp2   pqb   rst   vddi  vddi  sg13_lv_pmos  w=0.3u   l=2.4u
 
 * cross-coupled pull-ups
-* Wide and at 0.3u for the lowest |Vtp| at ss -40 C. With min-size devices
-* M2 holds a second, latched state at 1.08 V and keeps the previous key.
-xmp3   q     qb    pq    vddi  sg13_lv_pmos  w=0.6u   l=0.3u
-xmp4   qb    q     pqb   vddi  sg13_lv_pmos  w=0.6u   l=0.3u
+* Wide and long for a small threshold sigma (2.0 mV) and a low source-gate
+* voltage. The low voltage leaves P1 a drop of well over nVt at 1.08 V and
+* -40 C, so P3 stays degenerated in M2 and the decision keeps its weights.
+xmp3   q     qb    pq    vddi  sg13_lv_pmos  w=2.4u   l=0.5u
+xmp4   qb    q     pqb   vddi  sg13_lv_pmos  w=2.4u   l=0.5u
 
 * cross-coupled pull-downs
+* Same length as the diode loads, so both sit at the same bias in M1 and M2
+* and their current ratio is the width ratio (1:4) at every corner.
 xmn1   q     qb    vss   vss   sg13_lv_nmos  w=0.15u  l=0.3u
 xmn4   qb    q     vss   vss   sg13_lv_nmos  w=0.15u  l=0.3u
 
 * diode loads, cut by rstd
-* Twelve fingers of the N1 width hold the M2 loop gain far below one at every
-* corner. A ratio of 1/4 or more latches in M2 at ss_cold from a 0.3 V
-* remanent start.
-xmn2   q     q     nl    vss   sg13_lv_nmos  w=1.8u   l=0.3u  ng=12
-xmn3   nl    rstd  vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u
-xmn5   qb    qb    nlb   vss   sg13_lv_nmos  w=1.8u   l=0.3u  ng=12
-xmn6   nlb   rstd  vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u
+* Four fingers of the N1 geometry hold the loop gain near 0.4 in M2, a gain
+* of about 1.7 on the load offset, and well below one in M1, where the cell
+* would otherwise latch on leakage before reset is released.
+xmn2   q     q     nl    vss   sg13_lv_nmos  w=0.6u   l=0.3u  ng=4
+* The switch threshold sets when each load is cut, so it is kept off the
+* minimum length, where the threshold rolls off with the 2 nm length mismatch.
+xmn3   nl    rstd  vss   vss   sg13_lv_nmos  w=1u     l=0.3u
+xmn5   qb    qb    nlb   vss   sg13_lv_nmos  w=0.6u   l=0.3u  ng=4
+xmn6   nlb   rstd  vss   vss   sg13_lv_nmos  w=1u     l=0.3u
 
 * output buffers, equal load on q and qb
 * Minimum length gives the highest Vtn, which keeps crowbar current low
