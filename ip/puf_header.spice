@@ -24,6 +24,17 @@ xmi2n  ena    enb    vss    vss   sg13_lv_nmos  w=0.6u   l=0.13u
 xmi3p  enc    ena    vdda   vdda  sg13_lv_pmos  w=0.15u  l=4u
 xmi3n  enc    ena    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u
 
+* pass-switch enable, slow to rise
+* The pin sits at its source supply in sleep and holds only a few fF. A fast
+* pass switch pulled it down to the mirror level in under 1 ns, which stalled
+* the simulator at the cold corners. The long PMOS turns the switch on over
+* about 2 ns, so the pin slews at under 1 V/ns. A pin capacitor was not used,
+* because its charge lands on nbias and steps the header on.
+* mm_ok=0 keeps the mismatch draws of every later device, the array's among
+* them, as they were. Neither device bears on a matched pair.
+xmi4p  enp    enb    vdda   vdda  sg13_lv_pmos  w=0.15u  l=4u     mm_ok=0
+xmi4n  enp    enb    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u  mm_ok=0
+
 * ----------------------------------------------------------------------------
 * Bias mirror, 1:4
 * ----------------------------------------------------------------------------
@@ -31,7 +42,7 @@ xmi3n  enc    ena    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u
 * nothing and rises towards its source supply. Starting nbias from ground
 * rather than from the pin level avoids a current spike on the header gate.
 
-xmpass nbias  ena    ibias  vss   sg13_lv_nmos  w=0.3u   l=0.13u
+xmpass nbias  enp    ibias  vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmrst  nbias  enb    vss    vss   sg13_lv_nmos  w=0.15u  l=0.13u
 xmdio  nbias  nbias  vss    vss   sg13_lv_nmos  w=1u     l=2u
 xmsink hgate  nbias  nsink  vss   sg13_lv_nmos  w=4u     l=2u   ng=4
@@ -82,5 +93,6 @@ xcwib  ibias  vss  cparasitic  c=5f
 xcwea  ena    vss  cparasitic  c=3f
 xcweb  enb    vss  cparasitic  c=3f
 xcwec  enc    vss  cparasitic  c=2f
+xcwep  enp    vss  cparasitic  c=2f
 
 .ends puf_header
