@@ -4,26 +4,25 @@ array power-ups against enrollment at the supply and temperature extremes
 * ============================================================================
 
 .include ../ip/puf_array.spice
+.include bias_source.spice
 
 .param vsup    = 1.2
+* rst is released 160 ns after the header enable, as the sequencer releases
+* it once pg is synchronised and four SETTLE clocks have passed. The header
+* is fully on within 50 ns of its enable at every corner.
 .param t_en    = 20n
-.param t_rst   = 250n
-.param t_end   = 310n
-.param ibias_a = 1u
+.param t_rst   = 180n
+.param t_end   = 240n
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The bias is a kit PMOS mirror on its own supply, equal to vdda. Its
-* reference is a bench source, outside the macro.
 
 vdda   vdda   0  {vsup}
 vddd   vddd   0  {vsup}
 vbias  vbias  0  {vsup}
 vbref  vbref  0  {vsup}
-iref   bref   0  {ibias_a}
-xmbr   bref   bref  vbref  vbref  sg13_lv_pmos  w=2u  l=2u
-xmbo   ibias  bref  vbias  vbias  sg13_lv_pmos  w=2u  l=2u
+xbias  ibias  vbias  vbref  bias_source
 
 * ----------------------------------------------------------------------------
 * Logic drivers on vddd
@@ -75,12 +74,12 @@ foreach label $labels
   alterparam vsup = $supply
   reset
   option temp = $celsius
-  tran 20p 310n 0 5n
+  tran 20p 240n 0 5n
 
   * storage nodes when delayed-reset falls and at the end
   let half = $supply / 2
   meas tran t_rstd when v(rstd) = $&half fall=1
-  meas tran vmin min v(vddi) from=250n to=310n
+  meas tran vmin min v(vddi) from=180n to=240n
   let fall = mean(time lt t_rstd) * length(time)
   let last = length(time) - 1
   set m2 = "m2"

@@ -6,10 +6,13 @@ eight chips powered up once for uniqueness and weight
 * the copies are eight chips of one sample.
 
 .include ../ip/puf_array.spice
+.include bias_source.spice
 
+* rst is released 160 ns after the header enable, as the sequencer releases
+* it once pg is synchronised and four SETTLE clocks have passed. The header
+* is fully on within 50 ns of its enable at every corner.
 .param t_en    = 20n
-.param t_rst   = 250n
-.param ibias_a = 1u
+.param t_rst   = 180n
 
 * ----------------------------------------------------------------------------
 * Supplies and shared logic drivers
@@ -31,9 +34,7 @@ xdcol  coloff vddd   vddd  0  sg13g2_inv_1
 * ----------------------------------------------------------------------------
 
 .subckt puf_chip vdda vbias vbref en rst rowoff coloff
-iref   bref   0  {ibias_a}
-xmbr   bref   bref  vbref  vbref  sg13_lv_pmos  w=2u  l=2u
-xmbo   ibias  bref  vbias  vbias  sg13_lv_pmos  w=2u  l=2u
+xbias  ibias  vbias  vbref  bias_source
 xhdr   vdda  0  ibias  en  vddi  puf_header
 xrg    vddi  0  rst  rst_cell  rstd  puf_rstgen
 xarr   vddi  0  rst_cell  rstd
@@ -67,7 +68,7 @@ foreach chip 0 1 2 3 4 5 6 7
   end
 end
 
-tran 20p 310n 0 2n
+tran 20p 240n 0 2n
 
 let last = length(time) - 1
 echo "# chips dump" > chips.dump
@@ -77,7 +78,7 @@ foreach chip 0 1 2 3 4 5 6 7
   let supply = {$island}[last]
   let half = supply / 2
   meas tran t_rstd when v($delayed) = $&half fall=1
-  meas tran vmin min v($island) from=250n to=310n
+  meas tran vmin min v($island) from=180n to=240n
   let fall = mean(time lt t_rstd) * length(time)
   set m2 = "m2"
   set final = "final"

@@ -5,8 +5,8 @@ island header and power-good through one wake cycle
 
 .include ../ip/puf_header.spice
 .include ../ip/puf_pgood.spice
+.include bias_source.spice
 
-.param ibias_a = 1u
 .param t_on    = 200n
 .param t_eval  = 650n
 .param t_off   = 1800n
@@ -15,16 +15,12 @@ island header and power-good through one wake cycle
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The bias is a kit PMOS mirror on its own supply, equal to vdda. Its
-* reference is a bench source outside the macro and is not counted.
 
 vdda   vdda   0  {vdd}
 vddd   vddd   0  {vddd}
 vbias  vbias  0  {vdd}
 vbref  vbref  0  {vdd}
-iref   bref   0  {ibias_a}
-xmbr   bref   bref   vbref  vbref  sg13_lv_pmos  w=2u  l=2u
-xmbo   ibias  bref   vbias  vbias  sg13_lv_pmos  w=2u  l=2u
+xbias  ibias  vbias  vbref  bias_source
 
 * ----------------------------------------------------------------------------
 * Enable from a logic driver on vddd

@@ -4,15 +4,13 @@ whole macro held asleep, analog supply current
 * ============================================================================
 
 .include ../ip/pufrise.spice
+.include bias_source.spice
+.include host_logic.spice
 
 * solver
 * The bench judges a leakage current, so the default reltol serves and halves
 * the run time.
 .option reltol=1e-3
-
-.param ibias_a = 1u
-.param t_clk   = 20n
-.param t_reset = 60n
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -24,25 +22,10 @@ vdda   vdda   0  {vdd}
 vddd   vddd   0  {vddd}
 vbias  vbias  0  {vdd}
 vbref  vbref  0  {vdd}
-iref   bref   0  {ibias_a}
-xmbr   bref   bref  vbref  vbref  sg13_lv_pmos  w=2u  l=2u
-xmbo   ibias  bref  vbias  vbias  sg13_lv_pmos  w=2u  l=2u
+xbias  ibias  vbias  vbref  bias_source
 
-* ----------------------------------------------------------------------------
-* Host logic on vddd, clock running, no wake
-* ----------------------------------------------------------------------------
-
-vclk   clk_n    0  pulse({vddd} 0 {t_clk/2} 100p 100p {t_clk/2 - 100p} {t_clk})
-vrst   rst_src  0  pulse(0 {vddd} {t_reset} 100p 100p 1 2)
-xdclk  clk      clk_n    vddd  0  sg13g2_inv_4
-xdrst1 rst_b    rst_src  vddd  0  sg13g2_inv_1
-xdrst2 rst_n    rst_b    vddd  0  sg13g2_inv_1
-xtie   wake     vddd  0  sg13g2_tielo
-
-xlkey  key_l    key        vddd  0  sg13g2_inv_1
-xlval  valid_l  key_valid  vddd  0  sg13g2_inv_1
-xlbusy busy_l   busy       vddd  0  sg13g2_inv_1
-xlflt  fault_l  fault      vddd  0  sg13g2_inv_1
+* host with the clock running and wake held low
+xhost  vddd  clk  rst_n  wake  key  key_valid  busy  fault  host_logic  t_reset=60n  t_wake=1
 
 xdut   vdda  vddd  0  ibias  clk  rst_n  wake  key  key_valid  busy  fault  pufrise
 
