@@ -4,44 +4,32 @@ whole macro, one wake, evaluate, read-out and power-down cycle
 * ============================================================================
 
 .include ../ip/pufrise.spice
+.include bias_source.spice
+.include host_logic.spice
 
-.param ibias_a = 1u
-.param t_clk   = 20n
-.param t_reset = 30n
-.param t_wake  = 250n
+* solver
+* reltol 5e-4 is the loosest that ran at every corner, and at tt it reads
+* the same key as 1e-4. Gear integration stopped at clock edges and at the
+* rstd fall, where Newton then failed at every step size, so the trapezoidal
+* rule is used. Steps stay at 1 ns or less because longer ones stopped it at
+* ss_cold.
+.option method=trap reltol=5e-4 klu
 
 * ----------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, bias and host
 * ----------------------------------------------------------------------------
-* The bias is a kit PMOS mirror on its own supply, equal to vdda, and counts
-* in the energy. Its reference is a bench source, outside the macro.
+* The bias branch counts in the energy.
+* rst_n is released at 5 ns. After two clocks of synchronisation and eight of
+* DOWN the sequencer takes a wake first sampled at 170 ns, so the wake at
+* 185 ns leaves one clock of margin.
 
 vdda   vdda   0  {vdd}
 vddd   vddd   0  {vddd}
 vbias  vbias  0  {vdd}
 vbref  vbref  0  {vdd}
-iref   bref   0  {ibias_a}
-xmbr   bref   bref  vbref  vbref  sg13_lv_pmos  w=2u  l=2u
-xmbo   ibias  bref  vbias  vbias  sg13_lv_pmos  w=2u  l=2u
 
-* ----------------------------------------------------------------------------
-* Host logic on vddd
-* ----------------------------------------------------------------------------
-* Bench edges pass through kit cells, which set the source impedance.
-
-vclk   clk_n    0  pulse({vddd} 0 {t_clk/2} 100p 100p {t_clk/2 - 100p} {t_clk})
-vrst   rst_src  0  pulse(0 {vddd} {t_reset} 100p 100p 1 2)
-vwake  wake_n   0  pulse({vddd} 0 {t_wake} 100p 100p 100n 4u)
-xdclk  clk      clk_n    vddd  0  sg13g2_inv_4
-xdrst1 rst_b    rst_src  vddd  0  sg13g2_inv_1
-xdrst2 rst_n    rst_b    vddd  0  sg13g2_inv_1
-xdwake wake     wake_n   vddd  0  sg13g2_inv_1
-
-* outputs loaded by host inputs
-xlkey  key_l    key        vddd  0  sg13g2_inv_1
-xlval  valid_l  key_valid  vddd  0  sg13g2_inv_1
-xlbusy busy_l   busy       vddd  0  sg13g2_inv_1
-xlflt  fault_l  fault      vddd  0  sg13g2_inv_1
+xbias  ibias  vbias  vbref  bias_source
+xhost  vddd  clk  rst_n  wake  key  key_valid  busy  fault  host_logic  t_reset=5n  t_wake=185n
 
 xdut   vdda  vddd  0  ibias  clk  rst_n  wake  key  key_valid  busy  fault  pufrise
 
@@ -50,7 +38,9 @@ xdut   vdda  vddd  0  ibias  clk  rst_n  wake  key  key_valid  busy  fault  pufr
 * ----------------------------------------------------------------------------
 
 .control
-save vdda vddd key key_valid wake busy fault vdda#branch vbias#branch
+let logic = @vddd[dc]
+let half = logic / 2
+save key key_valid wake busy vdda#branch vbias#branch
 foreach row 0 1 2 3 4 5 6 7
   foreach column 0 1 2 3 4 5 6 7
     set node = "xdut.xana.xarr.xc{$row}_{$column}"
@@ -58,11 +48,14 @@ foreach row 0 1 2 3 4 5 6 7
   end
 end
 
-tran 50p 2.1u 0 1n
+* one cycle, ended when busy falls for the second time
+* busy falls first when DOWN ends after reset, about 190 ns in, and again
+* when the island has been discharged after the cycle, 1.6 us or more after
+* the wake. The stop time only bounds a run that never gets there.
+stop when time > 1u when v(busy) < $&half
+tran 50p 2.4u 0 1n
 
-let supply = v(vdda)[0]
-let logic = v(vddd)[0]
-let half = logic / 2
+let supply = @vdda[dc]
 meas tran t_wake_in when v(wake) = $&half rise=1
 meas tran t_valid when v(key_valid) = $&half rise=1
 meas tran t_idle when v(busy) = $&half fall=2
@@ -104,4 +97,7 @@ echo "$valid" >> macro.dump
 echo "$final" >> macro.dump
 echo "end 1" >> macro.dump
 echo "energy_pj = $&energy_pj"
+
+* solver effort, for the run-time table
+rusage accept rejected totiter trantime
 .endc
