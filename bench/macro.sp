@@ -8,12 +8,10 @@ whole macro, one wake, evaluate, read-out and power-down cycle
 .include host_logic.spice
 
 * solver
-* reltol 5e-4 is the loosest that ran at every corner, and at tt it reads
-* the same key as 1e-4. Gear integration stopped at clock edges and at the
-* rstd fall, where Newton then failed at every step size, so the trapezoidal
-* rule is used. Steps stay at 1 ns or less because longer ones stopped it at
-* ss_cold.
-.option method=trap reltol=5e-4 klu
+* The bench keeps the configured gear integration at reltol 1e-4 and 1 ns
+* steps at most. Every looser setting tried, gear or trapezoidal, stopped at
+* the rstd fall or just after a clock edge at ss_cold or sf_cold, because
+* Newton then failed at every shorter step as well.
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and host

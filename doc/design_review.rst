@@ -9,7 +9,7 @@ The plan of the macro was reviewed before design by reviewers who had only the
 specification, the locked limits and the plan. Each finding below is a case
 that was shown to fail, with the fix that the design carries and the test or
 run that covers it. No limit of the specification was eased. A second review of
-the plan added case SR-1.
+the plan added case SR-1, and the review of the first cut added the R2 cases.
 
 2 Findings
 ==========
@@ -151,3 +151,38 @@ that is not built yet, which stands in ``signoff/pending``.
        in the second M2 difference (schematic, nominal models), against a
        mean M2 difference of about 12 mV from mismatch. Array power-ups that
        start from the residue of the opposite response are not built.
+   * - R2-3
+     - The whole CI run took 512 core-minutes on 8 cores, and one macro run
+       38 CPU minutes at tt, against 180 core-minutes on a machine that may
+       have 2 cores. Looser solver settings stopped with 'timestep too small'
+       on ibias and clk.
+     - high
+     - The ibias pass switch turns on over about 2 ns, and the host clock
+       reaches clk through a kit buffer pair. The stops turned out to be
+       Newton failures at the rstd fall and at clock edges, named after the
+       first device of the deck, and every looser setting tried stopped at
+       some corner (pufrise design failures, Section 4.5). The macro bench
+       keeps gear at reltol 1e-4, takes the wake at the first clock the
+       sequencer allows, ends when busy falls after the cycle and saves only
+       what it reads. The array and chips benches release rst 160 ns after
+       the header enable, as the sequencer does.
+     - Open: a macro run still takes about 13,000 time points, so the
+       macro bench alone is over its budget. ``.ci/run`` prints the wall and
+       CPU time of ``make test``, and the README gives each bench's CPU
+       minutes.
+   * - R2-5
+     - The bench bias source was written out in five decks and the host
+       logic drivers in two, with small differences.
+     - low
+     - One include for each, bench/bias_source.spice and
+       bench/host_logic.spice.
+     - Covered now: tests/test_benches.py fails when a deck repeats their
+       devices. The ``duplicates`` tool reads no SPICE and cannot check the
+       decks.
+   * - R2-6
+     - One bench at one corner had no make target.
+     - low
+     - ``make help`` lists the targets, and ``make sim BENCH=name
+       CORNER=name`` runs one bench through ``signoff sim``, with two
+       samples where the bench has sampled rows.
+     - Covered now: both targets.

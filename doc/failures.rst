@@ -112,9 +112,10 @@ With the KLU solver option the whole-macro transient stopped at sf_cold with
 'timestep too small' on the bias nodes, 33 ns after the header was enabled.
 Without KLU, but with the default reltol of 1e-3 that halves the run time,
 it stopped in the same way at the fall of rstd, when all 64 cells regenerate
-at once. The macro bench runs with the configured gear integration and
-reltol of 1e-4, which passes there, and KLU is not used. The sleep bench,
-which has no such event, keeps reltol at 1e-3.
+at once. The macro bench then ran with the configured gear integration and
+reltol of 1e-4, which passes there, and without KLU. The sleep bench, which
+has no such event, keeps reltol at 1e-3. Sections 4.4 to 4.6 give the cure
+and the present settings.
 
 4.2 Macro bench measured nothing
 --------------------------------
@@ -136,3 +137,107 @@ ff_hot stopped with 'timestep too small'. Every node now has 1 Tohm to ground
 (the rshunt option), which lets the operating points converge at once, and
 the macro bench may run for 60 minutes. The next whole run completed every
 bench at every corner.
+
+4.4 Bias pin pulled down in under a nanosecond
+----------------------------------------------
+
+Macro runs with trtol 20 or reltol 1e-3 stopped with 'timestep too small' on
+ibias at sf_cold (511 ns) and ss_cold (347 ns), and on clk at tt (1.85 us).
+The pin was suspected first. It holds a few fF, and at the wake the pass
+switch pulled it from vdda to the mirror level at 2.2 to 6.6 V/ns and drew
+5 to 9 uA from the bias line (header bench, five corners). The pass switch
+now has its own enable, raised by a long PMOS over about 2 ns, and the pin
+falls at 0.23 to 1.1 V/ns with a kick under 3 uA. pg comes 1 to 3 ns later
+than before (40.6 ns at ss_cold), and the header's sleep leakage is unchanged
+(92.5 nA at ff_hot).
+
+A capacitor of 20 to 100 fF on the pin was tried first. Its charge lands on
+nbias when the switch closes and steps the header on, so the island ramp at
+tt shortened from 27 to between 16 and 11 ns. It was not adopted.
+
+The pin was not the cause of the stops (Section 4.5). The two stops on ibias
+were not reproduced on the landed netlist in six runs cut short after the
+event (seeds 1 and 2, ss_cold to 420 ns with trtol 20, sf_cold to 600 ns with
+trtol 20 and with reltol 1e-3).
+
+4.5 Newton failing at every step size
+-------------------------------------
+
+Every stop of the macro bench had the same form. Newton failed at one step
+and then at every shorter one down to 1.25e-12 of the maximum step, and 100
+iterations a step (itl4) did not help. The stops came where many nodes
+switch within one step: the fall of rstd, when all 64 cells regenerate, and
+the flops of the sequencer just after a clock edge at ss_cold. The step
+before the stop at sf_cold was 290 ps, taken while rstd fell.
+
+The node named in the message is the first device in netlist order that
+asked for limiting in the failed iteration, not the cause. The bench's bias
+mirror is the first device of the deck and the clock inverter the next, so
+the stops were reported on ibias and clk, and later on the bias reference
+(xbias.bref) and the clock buffer (xhost.clk_b). A 1 pF capacitor on bref
+left the stop at 415 ns unchanged. In the ngspice source a failed step is
+retried without a return to the last accepted solution, and the OSDI
+interface evaluates the models at the previous iterate, so each shorter
+attempt starts from the failed one. That would explain why shorter steps
+never recover.
+
+The table below lists the runs on the present netlist (1 ns maximum step
+unless given). The runs with reltol 5e-4 and 2.5e-4 show that a tighter
+tolerance does not by itself make a run safe. Only the configured gear
+integration at reltol 1e-4 has run at every corner with both seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Settings
+     - Result
+   * - gear, reltol 1e-3, 5 ns steps, tt
+     - stop at the rstd fall, 393.7 ns
+   * - gear, reltol 1e-3, 2 ns steps, tt
+     - stop at the rstd fall, 393.7 ns
+   * - gear, reltol 1e-3, 5 ns steps, KLU, tt
+     - stop after a clock edge, 229.9 ns
+   * - gear, reltol 1e-3, tt
+     - ran, 6327 time points
+   * - gear, reltol 1e-3, KLU, ss_cold
+     - seed 1 stopped after a clock edge at 1.012 us, seed 2 ran
+   * - gear, reltol 5e-4, KLU, ss_cold seed 2
+     - stop at the rstd fall, 415.4 ns
+   * - trapezoidal, reltol 1e-3, 5 ns steps, tt and sf_cold
+     - ran, 4548 and 4500 time points
+   * - trapezoidal, reltol 1e-3, 5 ns steps, ss_cold
+     - stop during the island ramp, 255.0 ns
+   * - trapezoidal, reltol 1e-3, KLU
+     - sf_cold ran with both seeds; ss_cold seed 2 stopped after a clock edge
+       at 431.6 ns
+   * - trapezoidal with xmu 0.3, reltol 1e-3, KLU, ss_cold seed 2
+     - stop at the rstd fall, 395.4 ns
+   * - trapezoidal, reltol 5e-4, KLU
+     - ran at tt, ss_cold and ff_hot with both seeds (6080 to 6279 time
+       points); sf_cold seed 1 stopped at the rstd fall, 394.2 ns
+   * - trapezoidal, reltol 2.5e-4, KLU
+     - sf_cold ran with both seeds (7308 and 7486 time points); ss_cold
+       stopped at the rstd fall with both seeds, 395.6 ns
+   * - gear, reltol 1e-4 (configured)
+     - ran at tt and ss_cold (13105 and 13853 time points, seed 1)
+
+4.6 A sine clock stalled the solver
+-----------------------------------
+
+A host clock made of a 50 MHz sine squared by a kit inverter, which puts no
+breakpoint at each edge, stopped at 39.5 ns at tt with the landed reltol of
+1e-4 (xhost.clk_b). Newton failed where the inverter's slow input entered its
+switching region after a 1 ns step. The host clock is now a pulse with
+200 ps edges through a kit buffer pair.
+
+4.7 New devices change every mismatch draw
+------------------------------------------
+
+Draws follow netlist order, and the header comes before the array in every
+deck, so a device with mismatch added to the header gives every cell another
+draw. A two-instance test deck showed that an instance with mm_ok=0 draws
+nothing, while a cap_cmim left at its default mm_ok=1 shifts the draws of the
+devices after it. Any such change, like a re-sized cell, gives each seed a
+new response, so flips are only ever compared against an enrollment of the
+same netlist.

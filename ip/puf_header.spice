@@ -26,14 +26,13 @@ xmi3n  enc    ena    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u
 
 * pass-switch enable, slow to rise
 * The pin sits at its source supply in sleep and holds only a few fF. A fast
-* pass switch pulled it down to the mirror level in under 1 ns, which stalled
-* the simulator at the cold corners. The long PMOS turns the switch on over
-* about 2 ns, so the pin slews at under 1 V/ns. A pin capacitor was not used,
-* because its charge lands on nbias and steps the header on.
-* mm_ok=0 keeps the mismatch draws of every later device, the array's among
-* them, as they were. Neither device bears on a matched pair.
-xmi4p  enp    enb    vdda   vdda  sg13_lv_pmos  w=0.15u  l=4u     mm_ok=0
-xmi4n  enp    enb    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u  mm_ok=0
+* pass switch pulled it to the mirror level at 2 to 7 V/ns and drew 5 to
+* 9 uA from the bias line. The long PMOS turns the switch on over about
+* 2 ns, which cuts the slew six- to ninefold and the kick to under 3 uA. A
+* pin capacitor was not used, because its charge lands on nbias and steps
+* the header on.
+xmi4p  enp    enb    vdda   vdda  sg13_lv_pmos  w=0.15u  l=4u
+xmi4n  enp    enb    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u
 
 * ----------------------------------------------------------------------------
 * Bias mirror, 1:4

@@ -89,7 +89,9 @@ make test    # pytest, the directed sequencer test, and signoff run on every con
 ```
 
 `make key` runs the macro bench at tt with two mismatch seeds and prints the
-key of the first.
+key of the first. `make help` lists every target, and one bench runs at one
+corner with `make sim BENCH=array CORNER=ss_cold`, which takes two mismatch
+seeds where a row on the bench is sampled.
 
 ## 4 Sign-off
 
