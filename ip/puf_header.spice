@@ -24,6 +24,16 @@ xmi2n  ena    enb    vss    vss   sg13_lv_nmos  w=0.6u   l=0.13u
 xmi3p  enc    ena    vdda   vdda  sg13_lv_pmos  w=0.15u  l=4u
 xmi3n  enc    ena    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u
 
+* pass-switch enable, slow to rise
+* The pin sits at its source supply in sleep and holds only a few fF. A fast
+* pass switch pulled it to the mirror level at 2 to 7 V/ns and drew 5 to
+* 9 uA from the bias line. The long PMOS turns the switch on over about
+* 2 ns, which cuts the slew six- to ninefold and the kick to under 3 uA. A
+* pin capacitor was not used, because its charge lands on nbias and steps
+* the header on.
+xmi4p  enp    enb    vdda   vdda  sg13_lv_pmos  w=0.15u  l=4u
+xmi4n  enp    enb    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u
+
 * ----------------------------------------------------------------------------
 * Bias mirror, 1:4
 * ----------------------------------------------------------------------------
@@ -31,7 +41,7 @@ xmi3n  enc    ena    vss    vss   sg13_lv_nmos  w=0.3u   l=0.13u
 * nothing and rises towards its source supply. Starting nbias from ground
 * rather than from the pin level avoids a current spike on the header gate.
 
-xmpass nbias  ena    ibias  vss   sg13_lv_nmos  w=0.3u   l=0.13u
+xmpass nbias  enp    ibias  vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmrst  nbias  enb    vss    vss   sg13_lv_nmos  w=0.15u  l=0.13u
 xmdio  nbias  nbias  vss    vss   sg13_lv_nmos  w=1u     l=2u
 xmsink hgate  nbias  nsink  vss   sg13_lv_nmos  w=4u     l=2u   ng=4
@@ -82,5 +92,6 @@ xcwib  ibias  vss  cparasitic  c=5f
 xcwea  ena    vss  cparasitic  c=3f
 xcweb  enb    vss  cparasitic  c=3f
 xcwec  enc    vss  cparasitic  c=2f
+xcwep  enp    vss  cparasitic  c=2f
 
 .ends puf_header
