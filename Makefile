@@ -20,7 +20,7 @@ SAMPLED  := $(sort $(shell awk '/^\[/ { if (sampled && bench) print bench; sampl
               $$1 == "samples" { sampled = 1 } \
               END { if (sampled && bench) print bench }' signoff/*.toml))
 
-.PHONY: all help synth layout pictures key sim test pytest logic signoff clean
+.PHONY: all help synth layout pictures key sim sensitivity test pytest logic signoff clean
 
 all: synth layout
 
@@ -28,6 +28,7 @@ help:
 	@echo "make synth                     sequencer gate netlist in build/synth"
 	@echo "make key                       one wake cycle of the whole macro at tt, prints the key"
 	@echo "make sim BENCH=name CORNER=tt  one bench at one corner (--samples 2 where rows are sampled)"
+	@echo "make sensitivity CORNER=tt     mismatch weights of puf_cell at enrollment and the four extremes"
 	@echo "make test                      pytest, the directed sequencer test and every signoff run"
 	@echo "make pytest                    Python tests only"
 	@echo "make logic                     directed sequencer test in Icarus"
@@ -76,6 +77,12 @@ sim: $(SYNTH)
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name CORNER=name"; exit 2; }
 	$(SIGNOFF) sim signoff/pufrise.toml $(BENCH) --corner $(CORNER) -j $(JOBS) \
 	  $(if $(filter $(BENCH),$(SAMPLED)),--samples 2)
+
+# The weights come from altering the schematic's devices by name, so the
+# drawn cell is left out.
+sensitivity:
+	$(SIGNOFF) sim signoff/pufrise.toml sensitivity --corner $(CORNER) --schematic --out build/sensitivity/$(CORNER)
+	@cat build/sensitivity/$(CORNER)/spec/sensitivity/$(CORNER)/sensitivity.txt
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -124,7 +124,7 @@ def test_wrong_size_raises(schematic):
     subckts, flat = schematic
     lines = extraction_like(flat, subckts["puf_tile"].ports).splitlines()
     index = next(number for number, line in enumerate(lines) if "xxc1_2_xmp3_0" in line)
-    lines[index] = lines[index].replace("w=6e-07", "w=6.2e-07")
+    lines[index] = re.sub(r"\bw=(\S+)", lambda match: f"w={float(match[1]) * 1.03:.6g}", lines[index], count=1)
     with pytest.raises(netlist.NetlistError):
         netlist.sort(flat, netlist.parse("\n".join(lines))["puf_tile"], "puf_tile")
 
