@@ -43,6 +43,7 @@ def array(passes):
     figures["flips_worst_pct"] = metrics.worst(each)[1]
     figures["hw_enroll_pct"] = 100.0 * metrics.fractional_hw(enrolled)
     figures["dv_m2_mv"] = 1000.0 * float(np.mean(np.abs(by_label[ENROLL].field("m2", CELLS))))
+    figures["m2_agree_pct"] = 100.0 * float(np.mean(response(by_label[ENROLL], "m2") == enrolled))
     figures["vddi_min_v"] = metrics.worst({one.label: one.scalar("vmin") for one in passes}, higher_is_worse=False)[1]
     droops = {one.label: 100.0 * (1.0 - one.scalar("vmin") / one.scalar("vdd")) for one in passes}
     figures["droop_pct"] = metrics.worst(droops)[1]

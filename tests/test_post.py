@@ -23,6 +23,8 @@ def test_array_flips_of_known_dump():
     assert found["flips_cold_high_pct"] == 0
     assert found["flips_worst_pct"] == pytest.approx(300 / 64)
     assert found["hw_enroll_pct"] == pytest.approx(100 * 35 / 64)
+    # cells 5, 17 and 33 end against the sign of their M2 difference
+    assert found["m2_agree_pct"] == pytest.approx(100 * 61 / 64)
     # lowest volts in hot_low, deepest droop in cold_high
     assert found["vddi_min_v"] == pytest.approx(0.94 * 1.08)
     assert found["droop_pct"] == pytest.approx(9.0)

@@ -17,15 +17,16 @@ def numbers(name, values):
     return name + " " + " ".join(f"{value:.6g}" for value in values)
 
 
-def power_up(label, vdd, temp, flips, pattern=PATTERN):
+def power_up(label, vdd, temp, flips, pattern=PATTERN, against=()):
     signs = [1 if bit == "1" else -1 for bit in pattern]
     final = [sign * vdd * (-1 if index in flips else 1) for index, sign in enumerate(signs)]
-    m2 = [sign * (0.010 + 0.001 * (index % 7)) for index, sign in enumerate(signs)]
+    # cells in against end opposite to the sign of their M2 difference
+    m2 = [sign * (0.010 + 0.001 * (index % 7)) * (-1 if index in against else 1) for index, sign in enumerate(signs)]
     return [f"pass {label}", f"vdd {vdd}", f"temp {temp}", f"vmin {SAGS.get(label, 0.95) * vdd:.4f}", numbers("m2", m2), numbers("final", final)]
 
 
 def array_known():
-    lines = power_up("enroll", 1.2, 27, [])
+    lines = power_up("enroll", 1.2, 27, [], against=(5, 17, 33))
     for label, (vdd, temp, flips) in EXTREMES.items():
         lines += power_up(label, vdd, temp, flips)
     return lines + ["end 5"]
