@@ -157,6 +157,35 @@ that is not built yet, which stands in ``signoff/pending``.
        in the second M2 difference (schematic, nominal models), against a
        mean M2 difference of about 12 mV from mismatch. Array power-ups that
        start from the residue of the opposite response are not built.
+   * - R2-1
+     - The first cell decided in M3. M2 multiplied the load offset by only 1.2
+       to 1.6, N1 and N4 carried 68 to 75% of the decision, and the sign of
+       the M2 difference agreed with the final bit in only 80 to 85% of
+       cells, so flips missed 5% at every corner.
+     - high
+     - Partly fixed. N1 and the diode loads now share one length and a 1:4
+       width ratio, so M2 multiplies the load offset by 1.5 to 1.9 and the
+       decision rests on the N1 and load thresholds in a ratio that holds
+       within 10% over supply and temperature (pufrise design failures,
+       Section 3.5). N1 still enters twice, in M2 and again in M3, and the M2
+       sign agrees with the final bit in about 87% of cells. A single
+       dominant term needs loads narrower than N1, which latch in M1 on
+       leakage (Section 3.6).
+     - Covered now: flips at every corner; m2_agree_pct printed by the array
+       bench; ``make sensitivity`` prints each pair's share and the
+       predicted flips.
+   * - R2-2
+     - P1 and P2 at minimum width worked in triode with a 2.7% current-factor
+       error from the width mismatch, whose share of the decision moved from
+       2% to 15% between the extremes.
+     - high
+     - P1 and P2 at 0.3/2.4 um (1.3%), and P3 and P4 at 2.4/0.5 um so that P1
+       keeps its drop at 1.08 V and -40 C. The width term is now 0.4 to 1.6%
+       of the decision (sensitivity bench at tt). Wider or longer pull-ups
+       sag the island at the start of M2 (Section 3.7). Remanence and
+       evaluation charge got worse and stand in signoff/pending
+       (Section 3.9).
+     - Covered now: ``make sensitivity``; flips.
    * - R2-3
      - The whole CI run took 512 core-minutes on 8 cores, and one macro run
        38 CPU minutes at tt, against 180 core-minutes on a machine that may
@@ -176,6 +205,12 @@ that is not built yet, which stands in ``signoff/pending``.
        macro bench alone is over its budget. ``.ci/run`` prints the wall and
        CPU time of ``make test``, and the README gives each bench's CPU
        minutes.
+   * - R2-4
+     - The README had no pin table, no operating conditions and no sequence
+       table with clock counts, and never defined M1 to M4.
+     - medium
+     - The README opens with those tables and one sentence on the phases.
+     - Covered now: the README, Sections 1 to 3.
    * - R2-5
      - The bench bias source was written out in five decks and the host
        logic drivers in two, with small differences.

@@ -102,6 +102,82 @@ the wrong edge, and the bit line sat at mid rail at the operating point so a
 read 1 was never timed. The bench passes figures through variables, times
 the second power-up with a delay, and starts the bit line low.
 
+3.5 Decision set in M3 and weights that moved with supply and temperature
+-------------------------------------------------------------------------
+
+The first cell missed the flips row at every corner (7.0 to 10.2%). The
+sensitivity bench (``make sensitivity``, Section 3.6) traced the decision at
+tt to the N1 and N4 threshold (51%), the N3 and N6 threshold (32%) and the
+diode loads (10%), with the width term of P1 and P2 rising from 1% to 8% of
+the decision between 1.08 V, -40 C and 1.32 V, 125 C. It predicted 9.1%
+flips at tt against the 8.4% that the sign-off run measured. The cell now
+has:
+
+- N1 and the diode loads at one length (0.3 um) and in a width ratio of 1:4,
+  so both sit at the same bias and their weights keep a fixed ratio,
+- P1 and P2 at 0.3/2.4 um, which halves their width error at the same current,
+- P3 and P4 at 2.4/0.5 um, whose low source-gate voltage leaves P1 enough drop
+  at 1.08 V and -40 C to keep P3 degenerated in M2,
+- N3 and N6 at 1/0.3 um, off the minimum length where the 2 nm length
+  mismatch moves the threshold.
+
+The array bench, run in ngspice on the deck that signoff writes with the cell
+substituted (schematic cell with 10 fF of estimated wiring on each storage
+node), gave 4.3% at tt (seeds 1 to 8), 3.2% at ss_cold (seeds 1 to 16) and
+3.7% at sf_cold (seeds 1 to 8). The decision is still shared by two terms,
+the N1 threshold (67% at tt) and the load threshold (31%), whose ratio holds
+within 10% over the four extremes. The sign of the M2 difference agrees with
+the final bit in about 87% of cells, so M3 still adds the N1 offset a second
+time (Section 3.9).
+
+3.6 Sensitivity bench started from a balanced operating point
+-------------------------------------------------------------
+
+The first sensitivity bench released reset 0.5 ns after a DC operating point,
+where both storage nodes sit balanced near ground. It predicted 1.6% flips
+for a cell with long N1 (0.15/2 um) and short diode loads, and the array
+bench measured 30%. Through the island ramp and the 120 ns of M1 before
+reset is released, that cell latches on leakage: the nominal cell sat at
+q 0.0 V and qb 0.11 V at -40 C, because a long sg13_lv_nmos has a threshold
+some 0.1 V below that of a 0.3 um one and is several times stronger per
+square in weak inversion. The bench now ramps the island and holds M1 for
+120 ns as the array does, which also moved its prediction for the first cell
+from 13.1% to 9.1% against 8.4% measured.
+
+3.7 Large reset pull-ups sagged the island
+------------------------------------------
+
+P1 and P2 at 0.45/3.6 um, for a smaller width error, gave 11.7% flips at tt
+(array bench, seeds 1 to 8) against 3.3% at 0.3/2.4 um. Their channel charge,
+drawn from vddi as rst_cell falls, pulled the island down by 7% at the start
+of M2, and by a different amount at each supply and temperature.
+
+3.8 Shorter M2 and faster delayed reset
+---------------------------------------
+
+Halving the gate capacitors of the reset chain (a shorter M2) raised the
+flips at ss_cold from 5.7% to 13.3%, and a rstd driver three times stronger
+raised the predicted flips at tt from 5.3% to 6.2% (sensitivity bench). A
+chain with doubled capacitors gave 5.9%, no better within the spread of
+eight seeds. The chain is unchanged.
+
+3.9 Remanence and evaluation charge of the new cell
+---------------------------------------------------
+
+The diode loads at a quarter of the strength they had leave M2 with a loop
+gain near 0.4 instead of 0.1, so M2 no longer erases the residue of the
+previous state within the 2.8 ns at tt or 4.3 ns at ss_cold. The cell bench
+reads a remanence of 85 to 99 mV at tt and 371 to 384 mV at ss_cold
+(seeds 1 and 2, schematic). Three attempts were recorded: loads of 6, 8 and 12
+fingers (270 to 348 mV at ss_cold with 10 fF of wiring on each storage node)
+and P1 at 0.3/1.2 um for twice the M2 current (28 mV at tt, 437 mV at
+ss_cold). With the drawn wiring the first cell lost its remanence too
+(Section 5.5). The evaluation charge rose to 44 to 121 fC a cell (cell bench,
+five corners, seeds 1 and 2), chiefly from the slower regeneration with
+P3 and P4 at 2.4/0.5 um, while the island droop stays below 6.1% in the
+array bench. The remanence run on the whole array (``make remanence``)
+states the off time after which a wake gives an independent response.
+
 4 Benches
 =========
 

@@ -8,7 +8,58 @@ feedback stages, and the 64 bits are shifted out one per clock of a 50 MHz
 clock before the island is switched off and clamped again. The macro runs from
 1.08 to 1.32 V and from -40 to 125 C.
 
-## 1 Blocks
+## 1 Pins
+
+The macro has the ports below. vddi, the island rail, is internal.
+
+| Port | Supply | Direction | Function |
+|---|---|---|---|
+| vdda | | supply | Analog supply: header, power-good, read-out |
+| vddd | | supply | Logic supply of the sequencer |
+| vss | | supply | Common ground |
+| ibias | vdda | input | Bias current for the header driver, 1 uA from a PMOS source on vdda, sunk only while the island is on |
+| clk | vddd | input | 50 MHz clock |
+| rst_n | vddd | input | Asynchronous reset of the sequencer, active low |
+| wake | vddd | input | Wake request, rising edge, at least 2 clocks wide, seen low after rst_n before an edge counts |
+| key | vddd | output | Serial response bit |
+| key_valid | vddd | output | High for one clock with each key bit |
+| busy | vddd | output | High from the wake request until the island is discharged, and for 8 clocks after rst_n |
+| fault | vddd | output | Set when power-good did not come within 48 clocks, cleared by the next wake |
+
+## 2 Operating conditions
+
+Every figure of this datasheet holds over the conditions below.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| vdda, vddd | 1.08 | 1.20 | 1.32 | V |
+| vddd against vdda (crossings run only) | -0.24 | 0 | 0.24 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| clk frequency | | 50 | | MHz |
+| ibias | | 1 | | uA |
+
+## 3 Operation
+
+Each cell passes through four phases. In M1 reset holds the pull-ups P1 and
+P2 off and the diode loads on, in M2 reset is released and the loads keep the
+cross-coupled pair at a low loop gain while it amplifies its mismatch, in M3
+delayed reset cuts the loads and the pair latches, and in M4 the latched
+cell drives its bit line when its word line is selected.
+
+The sequencer takes one wake cycle through the states below. Counts are
+clocks of clk.
+
+| State | Clocks | Island and cells |
+|---|---|---|
+| SLEEP | until a wake edge, seen 3 clocks after wake rises | Header off, island clamped, rst high |
+| RAMP | until pg, seen low and then high through a 2-flop synchroniser (at most 48, then FAULT) | Header on, island ramps, cells in M1 |
+| SETTLE | 4 | Header fully on, cells in M1 |
+| EVAL | 2 | rst low, cells in M2 and, after the reset chain's delay, M3 |
+| READ | 66 | Bit k of cell (row k/8, column k mod 8) selected at count k, on key with key_valid 2 clocks later |
+| DOWN | 8 | Header off, island clamped, rst high |
+| FAULT | 8 | As DOWN, fault high |
+
+## 4 Blocks
 
 The macro is built from the blocks below. vdda is always on, vddi is the
 island and vddd is the logic supply.
@@ -44,7 +95,7 @@ standard cells.
 | pufrise_seq | vddd | Sequencer: SLEEP, RAMP, SETTLE, EVAL, READ, DOWN, FAULT |
 | pufrise | | Top: pufrise_analog and pufrise_seq |
 
-## 2 Results
+## 5 Results
 
 The table below gives the figures of the whole sign-off run of 2026-12-23
 (`signoff run signoff/pufrise.toml` on a clean clone, report in
@@ -95,7 +146,7 @@ SIGNOFF PASS with the results below (`signoff run signoff/puf_tile.toml`).
 
 The layout and its verification are described in doc/layout.rst.
 
-## 3 Use
+## 6 Use
 
 Two commands cover the work:
 
@@ -111,7 +162,7 @@ doc/puf_tile.png with KLayout. `make help` lists every target, and one bench
 runs at one corner with `make sim BENCH=array CORNER=ss_cold`, which takes two
 mismatch seeds where a row on the bench is sampled.
 
-## 4 Sign-off
+## 7 Sign-off
 
 The project needs the `signoff` tool, which judges the benches against the
 limits of the specification (`signoff run signoff/pufrise.toml`). Only a run
@@ -123,7 +174,7 @@ Other tools used: ngspice 45 with the kit's OSDI models, Magic with the kit's
 device generators, KLayout, Yosys, Icarus Verilog, Python 3 with numpy and
 pytest. `.ci/run` installs what it can and runs `make test`.
 
-## 5 Run time
+## 8 Run time
 
 The benches took the times below, each measured with `signoff sim` at the
 corner shown while nothing else ran, and the whole sign-off run on 8 cores.
@@ -146,7 +197,7 @@ The macro bench alone takes about 190 of those core-minutes against its budget o
 because the whole macro is about 4000 transistors over 2.1 us at reltol 1e-4.
 With reltol 1e-3 it stopped at sf_cold (pufrise design failures, Section 4.1). The planted fault took 3 minutes.
 
-## 6 Documents
+## 9 Documents
 
 - doc/design_review.rst: findings of the plan's review and where each is covered.
 - doc/failures.rst: design failures met, with cause and fix.
