@@ -53,7 +53,7 @@ $(SYNTH): rtl/pufrise_seq.sv synth/pufrise_seq.ys $(wildcard synth/*.py)
 layout: $(LAYOUT)
 
 $(LAYOUT) &: layout/puf_tile.tcl
-	rm -rf build/layout
+	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/puf_tile.tcl < /dev/null > build/layout.log 2>&1 && test -s build/layout/puf_tile.gds || { tail -20 build/layout.log; exit 1; }
 	@tail -1 build/layout.log
 

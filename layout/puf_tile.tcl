@@ -10,13 +10,13 @@
 # qb-side twin, which is drawn as its mirror image across the cell axis.
 
 set pairs {
-    p1p2  pmos  0.15  1.2   1   {pq   rst   vddi}  {pqb  rst   vddi}
-    p3p4  pmos  0.6   0.3   1   {q    qb    pq}    {qb   q     pqb}
+    p1p2  pmos  0.3   2.4   1   {pq   rst   vddi}  {pqb  rst   vddi}
+    p3p4  pmos  2.4   0.5   1   {q    qb    pq}    {qb   q     pqb}
     papb  pmos  0.15  0.13  1   {qn   q     vddi}  {qbn  qb    vddi}
     n1n4  nmos  0.15  0.3   1   {q    qb    vss}   {qb   q     vss}
     nanb  nmos  0.15  0.13  1   {qn   q     vss}   {qbn  qb    vss}
-    n2n5  nmos  1.8   0.3   12  {q    q     nl}    {qb   qb    nlb}
-    n3n6  nmos  0.3   0.13  1   {nl   rstd  vss}   {nlb  rstd  vss}
+    n2n5  nmos  0.6   0.3   4   {q    q     nl}    {qb   qb    nlb}
+    n3n6  nmos  1.0   0.3   1   {nl   rstd  vss}   {nlb  rstd  vss}
 }
 
 # bit-line gate, beyond the qb half
