@@ -13,6 +13,8 @@ array power-ups against enrollment at the supply and temperature extremes
 .param t_en    = 20n
 .param t_rst   = 180n
 .param t_end   = 240n
+.csparam t_en  = {t_en}
+.csparam t_rst = {t_rst}
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -52,6 +54,9 @@ xmux   vdda  0  bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
 * ----------------------------------------------------------------------------
 * Each pass is a new transient from a fresh operating point with the island
 * clamped, so no pass inherits the storage nodes of the one before.
+* The supplies are altered in place, because alterparam and reset parse the
+* kit's models again for every pass. trtol 20 takes a quarter fewer steps, with
+* the same bits and M2 differences within 4 mV of trtol 7 (tt, seed 1).
 
 .control
 set labels   = ( enroll cold_low cold_high hot_low hot_high )
@@ -68,11 +73,16 @@ end
 
 echo "# array dump" > array.dump
 let index = 1
+option trtol = 20
 foreach label $labels
   set supply = $supplies[$&index]
   set celsius = $temps[$&index]
-  alterparam vsup = $supply
-  reset
+  alter vdda dc = $supply
+  alter vddd dc = $supply
+  alter vbias dc = $supply
+  alter vbref dc = $supply
+  alter @ven[pulse] = [ $supply 0 $&t_en 100p 100p 1 2 ]
+  alter @vrst[pulse] = [ 0 $supply $&t_rst 100p 100p 1 2 ]
   option temp = $celsius
   tran 20p 240n 0 5n
 

@@ -15,12 +15,13 @@ tile power-up: header switch, reset generator and puf_tile
 * The switch and decoupling are the array's scaled to 36 of its 100 cells.
 * The gate ramps down over 20 ns as the header's soft start does, and the
 * clamp holds the island at ground until then. The gate carries the header's
-* wire load, without which the schematic tile stopped at ss_cold with
-* 'timestep too small' on hgate.
+* wire load and is driven through 10 kohm, nearer the starved driver of the
+* header than 1 kohm. With 1 kohm the schematic tile stopped with 'timestep
+* too small' on hgate at tt (seed 5), and without the wire load at ss_cold.
 
 vdda   vdda   0      {vdd}
 vhg    hgsrc  0      pwl(0 {vdd} {t_on} {vdd} {t_on + 20n} 0)
-rhg    hgsrc  hgate  1k
+rhg    hgsrc  hgate  10k
 xcwhg  hgate  0      cparasitic  c=10f
 vcg    cgsrc  0      pwl(0 {vdd} {t_on - 1n} {vdd} {t_on - 0.9n} 0)
 rcg    cgsrc  cgate  1k

@@ -37,11 +37,13 @@ set singles {
 # neighbours. Where one crosses into the other half it takes its own track
 # (qx, qbx). Other qb-side nets share the track of their q-side twin, and
 # every track is extended to the mirror image of its twin's, so both halves
-# carry equal metal.
+# carry equal metal. The crossing tracks are in opposite order in the two
+# gate channels, so that q lies next to wlb and qb next to wl. In the same
+# order in both, qb carried 0.28 fF more than q, most of it to the word lines.
 
 set channel(n_sd)    {q   nl  qn  bl}
 set channel(n_gate)  {q   qx  qbx  -  wl   rstd}
-set channel(p_gate)  {q   qx  qbx  -  wlb  rst}
+set channel(p_gate)  {q   qbx  qx  -  wlb  rst}
 set channel(p_sd)    {q   pq  qn  bl}
 set twin             {q qb  qb q  qn qbn  qbn qn  pq pqb  pqb pq  nl nlb  nlb nl}
 set strap            {q -0.45  qb 0.45  qn -1.05  qbn 1.05}
