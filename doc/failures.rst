@@ -374,3 +374,30 @@ model assumes for a schematic, and each storage node carries about 11 fF of
 extracted capacitance that the schematic has no estimate for. The storage
 nodes therefore start the second wake with 135 mV instead of 93 mV. This is
 open and stands in signoff/pending.
+
+5.6 Drawn cell flips more than its schematic
+--------------------------------------------
+
+The re-sized cell, drawn and extracted, gave 7.6% flips at tt (array bench,
+mean of seeds 1 to 8, 0 to 14.1%) against 4.3% for its schematic with 10 fF
+of estimated wiring on each storage node. The crossing tracks of q and qb
+lay in the same order in both gate channels, so qb ran next to both word
+lines and carried 0.28 fF more than q. With the tracks in opposite order the
+two nodes differ by 0.06 fF and the flips are 6.5% (same seeds), still
+above the row's 5%. Two trials on copies of the extracted netlist explain
+little more: the storage-node to inverter-output coupling (2.0 fF) moved to
+ground gave 6.6% and the junction areas left to the model 7.4% (seeds 1 to
+4 only, against 6.3% for the drawn cell on the same seeds). The kit draws
+mismatch from other random numbers when junction areas are given, so the
+drawn and the schematic array are not compared under the same draws, and
+the spread of a mean over eight seeds is about 1.8%. The flips row stands in
+signoff/pending with the figures of the sign-off run.
+
+5.7 Tile power-up stopped at tt
+-------------------------------
+
+With the re-sized cell the schematic tile stopped at tt (seed 5) with
+'timestep too small' on hgate, 14 ns into the gate ramp, although the gate
+carried its wire load. The gate is now driven through 10 kohm, nearer the
+starved driver of the header than 1 kohm, and a 50 fF gate load passed as
+well. The tile bench then reads 1.6% at tt (mean of 8 seeds).

@@ -35,7 +35,12 @@ mirror image, so every matched pair (P1/P2, P3/P4, N1/N4, N2/N5, N3/N6 and the
 two output inverters) is one generated device placed twice, with vertical
 gates in both places. q and qb share one track in each channel, q on its own
 half and qb on the other, so that both see the same neighbours. Where q or qb
-reaches a gate in the other half it takes its own short crossing track. Every
+reaches a gate in the other half it takes its own short crossing track. The
+two crossing tracks are in opposite order in the NMOS and PMOS gate channels,
+so that q runs next to wlb and qb next to wl. Drawn in the same order in
+both channels, qb carried 0.28 fF more than q, most of it to the word lines,
+and the array's flips at tt were 7.6% instead of 6.5% (array bench, extracted
+cell, mean of seeds 1 to 8). Every
 track of a q-side net is extended to the mirror image of its qb-side twin, so
 the metal on q and qb is equal, and qn carries an open stub that mirrors the
 run of qbn to the bit-line gate. In the drain and source channels the track
@@ -45,16 +50,18 @@ the coupling from the inverter outputs back onto the storage nodes low.
 The bit-line gate (NT, PT) sits beyond the qb half. It loads only qbn, as in
 the schematic.
 
-The extracted cell gives the capacitances below, summed over every coupling
-that Magic reports.
+The extracted cell gives the wiring capacitances below, summed over every
+coupling that Magic reports (extraction of signoff 1.6c, as used by every
+bench). The largest single terms are q to qb (2.8 fF) and each storage node
+to its own inverter output (2.0 fF), along the Metal3 straps.
 
 ========  ===============
 Net       Capacitance (fF)
 ========  ===============
-q         10.9
-qb        11.1
-qn        6.3
-qbn       7.1
+q         9.8
+qb        9.8
+qn        5.3
+qbn       6.1
 ========  ===============
 
 3 Tile
@@ -93,8 +100,8 @@ The ring's bit lines (bldl, bldr) are internal.
 
 signoff/puf_tile.toml lists puf_cell and puf_tile with their layouts and
 schematics. The kit's KLayout deck finds no error in either, and netgen
-matches both with their schematics. The cell measures 31.2 by 14.0 um and the
-tile 187.0 by 84.2 um.
+matches both with their schematics. The cell measures 19.7 by 16.5 um and the
+tile 118.0 by 99.2 um.
 
 The tile_resolved row runs bench/powerup.sp on the extracted tile. A kit PMOS
 header switch from vdda ramps the island with kit MIM decoupling, puf_rstgen
@@ -119,3 +126,20 @@ numbers when junction areas are given. Both tiles are therefore simulated
 with areas given: the extracted ones, and for the schematic those that the
 model computes for itself (pufrise.netlist.junctions, checked against the
 model on one device of one and of twelve fingers).
+
+The table below gives the results of the drawn tile. tile_resolved comes from
+``signoff run signoff/puf_tile.toml`` and tile_extracted from
+``signoff sim signoff/pufrise.toml tile --corner tt --samples 8``, both on
+the extracted layout of the cell sizes in ip/puf_cell.spice.
+
+================  ==================  ===========================================
+Row               Limit               Result
+================  ==================  ===========================================
+tile_resolved     0 cells             0 at tt, ss_cold and ff_hot, 2 seeds each
+tile_extracted    mean at most 10%    1.6% (0 to 6.25% over seeds 1 to 8), tt
+================  ==================  ===========================================
+
+The M2 difference moves by 0.3 to 3.4 mV on average from schematic to layout
+under the same draws, against a spread of 17 to 27 mV. The planted fault
+tests/faults/tile_metal.patch adds a Metal2 line on q alone and must make
+tile_extracted fail.
