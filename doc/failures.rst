@@ -387,11 +387,14 @@ two nodes differ by 0.06 fF and the flips are 6.5% (same seeds), still
 above the row's 5%. Two trials on copies of the extracted netlist explain
 little more: the storage-node to inverter-output coupling (2.0 fF) moved to
 ground gave 6.6% and the junction areas left to the model 7.4% (seeds 1 to
-4 only, against 6.3% for the drawn cell on the same seeds). The kit draws
+4 only, against 6.3% for the drawn cell on the same seeds), and the q to qb
+coupling (2.8 fF) moved to ground gave 9.6% at ss_cold (seeds 1 to 6,
+against 8.1% drawn). The kit draws
 mismatch from other random numbers when junction areas are given, so the
 drawn and the schematic array are not compared under the same draws, and
-the spread of a mean over eight seeds is about 1.8%. The flips row stands in
-signoff/pending with the figures of the sign-off run.
+the spread of a mean over eight seeds is about 1.8%. The drawn cell gives
+7.8% at ss_cold, 5.9% at ff_hot, 5.7% at sf_cold and 6.1% at fs_hot (means
+of seeds 1 to 8), and the flips row stands in signoff/pending.
 
 5.7 Tile power-up stopped at tt
 -------------------------------
