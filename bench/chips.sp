@@ -68,6 +68,9 @@ foreach chip 0 1 2 3 4 5 6 7
   end
 end
 
+* trtol 20 as in the array bench, with the same bits and M2 differences
+* within 5 mV of trtol 7 (tt, seed 1)
+option trtol = 20
 tran 20p 240n 0 2n
 
 let last = length(time) - 1
