@@ -14,13 +14,24 @@ BENCH    ?=
 CORNER   ?= tt
 JOBS     ?= 2
 
+# recorded runs, outside CI
+CROSSINGS  := signoff/crossings/pufrise_crossings.toml
+SUPPLY_TEMP := ss_cold_high,ff_hot_low
+PASSIVES   := ss_cold_bcs,ff_hot_wcs
+LOGIC_LOW  := ff_hot_vddd_low,ss_cold_vddd_low
+LOGIC_HIGH := ff_hot_vddd_high,ss_cold_vddd_high
+MACRO_CORNERS ?= $(LOGIC_LOW),$(LOGIC_HIGH)
+TIMED      = TIMEFORMAT="$@ $$bench: %R s wall, %U s user, %S s system"; time
+# mean of every figure over the seeds of one run folder
+MEANS      = awk '{ sum[$$1] += $$3; count[$$1]++ } END { for (name in sum) printf "%-26s %10.4g\n", name, sum[name] / count[name] }'
+
 # benches named by a sampled row of any configuration
 SAMPLED  := $(sort $(shell awk '/^\[/ { if (sampled && bench) print bench; sampled = bench = "" } \
               $$1 == "figure" { split($$3, part, "[\".]"); bench = part[2] } \
               $$1 == "samples" { sampled = 1 } \
               END { if (sampled && bench) print bench }' signoff/*.toml))
 
-.PHONY: all help synth layout pictures key sim sensitivity test pytest logic signoff clean
+.PHONY: all help synth layout pictures key sim sensitivity crossings crossings-macro remanence grid test pytest logic signoff clean
 
 all: synth layout
 
@@ -29,6 +40,10 @@ help:
 	@echo "make key                       one wake cycle of the whole macro at tt, prints the key"
 	@echo "make sim BENCH=name CORNER=tt  one bench at one corner (--samples 2 where rows are sampled)"
 	@echo "make sensitivity CORNER=tt     mismatch weights of puf_cell at enrollment and the four extremes"
+	@echo "make crossings JOBS=3          block benches at the crossing corners, recorded in build/crossings"
+	@echo "make crossings-macro JOBS=3    whole macro with vddd 0.24 V below and above vdda (MACRO_CORNERS=...)"
+	@echo "make remanence JOBS=3          second wake of the array after each off time, ss_cold, seeds 1 and 2"
+	@echo "make grid JOBS=3               flips over the 3 by 3 supply and temperature grid, tt, seeds 1 to 8"
 	@echo "make test                      pytest, the directed sequencer test and every signoff run"
 	@echo "make pytest                    Python tests only"
 	@echo "make logic                     directed sequencer test in Icarus"
@@ -83,6 +98,52 @@ sim: $(SYNTH)
 sensitivity:
 	$(SIGNOFF) sim signoff/pufrise.toml sensitivity --corner $(CORNER) --schematic --out build/sensitivity/$(CORNER)
 	@cat build/sensitivity/$(CORNER)/spec/sensitivity/$(CORNER)/sensitivity.txt
+
+# ----------------------------------------------------------------------------
+# Recorded runs
+# ----------------------------------------------------------------------------
+# None of these runs in CI. Each bench's output is kept beside its runs, and
+# the target fails only where a run gave no value, because missed rows at the
+# crossings are results to record.
+
+crossings: $(SYNTH) $(LAYOUT)
+	@mkdir -p build/crossings
+	@status=0; \
+	for job in "header $(SUPPLY_TEMP),$(PASSIVES),$(LOGIC_LOW),$(LOGIC_HIGH)" \
+	           "cell $(SUPPLY_TEMP),$(PASSIVES) --samples 2" \
+	           "sleep $(SUPPLY_TEMP),$(PASSIVES),ff_hot_vddd_low,ff_hot_vddd_high" \
+	           "array $(PASSIVES) --samples 2" \
+	           "chips $(SUPPLY_TEMP),$(PASSIVES),ff_hot_vddd_low,ff_hot_vddd_high --samples 2"; do \
+	  set -- $$job; bench=$$1; corners=$$2; shift 2; \
+	  echo "== $$bench at $$corners"; \
+	  { $(TIMED) $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corners $$@ -j $(JOBS) --out build/crossings/$$bench; } \
+	    > build/crossings/$$bench.txt 2>&1; \
+	  grep -E "^row |wall" build/crossings/$$bench.txt; \
+	  ! grep -q "not measured" build/crossings/$$bench.txt || status=1; \
+	done; \
+	exit $$status
+
+# About 20 CPU minutes a run, so it stands apart from the block benches.
+crossings-macro: $(SYNTH) $(LAYOUT)
+	@mkdir -p build/crossings
+	@bench=macro; { $(TIMED) $(SIGNOFF) sim $(CROSSINGS) macro --corner $(MACRO_CORNERS) --samples 2 -j $(JOBS) --out build/crossings/macro; } \
+	  > build/crossings/macro.txt 2>&1; \
+	grep -E "^row |wall" build/crossings/macro.txt; \
+	! grep -q "not measured" build/crossings/macro.txt
+
+remanence: $(LAYOUT)
+	@bench=remanence; { $(TIMED) $(SIGNOFF) sim signoff/pufrise.toml remanence --corner ss_cold --samples 2 -j $(JOBS) --out build/remanence; } \
+	  > build/remanence.txt 2>&1 || { cat build/remanence.txt; exit 1; }
+	@grep wall build/remanence.txt
+	@for run in build/remanence/spec/remanence/*/; do echo "== $$run"; cat $$run/post.log; done
+
+grid: $(LAYOUT)
+	@bench=array; { $(TIMED) $(SIGNOFF) sim signoff/pufrise.toml array --corner tt --samples 8 --at grid=1 -j $(JOBS) --out build/grid; } \
+	  > build/grid.txt 2>&1; \
+	grep -E "^row |wall" build/grid.txt; \
+	! grep -q "not measured" build/grid.txt
+	@echo "== means over the seeds"
+	@cat build/grid/spec/array/*/post.log | $(MEANS) | sort
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -13,6 +13,9 @@ array power-ups against enrollment at the supply and temperature extremes
 .param t_en    = 20n
 .param t_rst   = 180n
 .param t_end   = 240n
+* grid = 1 adds the mid points of supply and temperature to the four extremes
+.param grid    = 0
+.csparam full_grid = {grid}
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -57,6 +60,11 @@ xmux   vdda  0  bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
 set labels   = ( enroll cold_low cold_high hot_low hot_high )
 set supplies = ( 1.2 1.08 1.32 1.08 1.32 )
 set temps    = ( 27 -40 -40 125 125 )
+if full_grid > 0
+  set labels   = ( $labels cold_mid hot_mid room_low room_high )
+  set supplies = ( $supplies 1.2 1.2 1.08 1.32 )
+  set temps    = ( $temps -40 125 27 27 )
+end
 
 save vddi rstd
 foreach row 0 1 2 3 4 5 6 7
@@ -101,5 +109,6 @@ foreach label $labels
   echo "$final" >> array.dump
   let index = index + 1
 end
-echo "end 5" >> array.dump
+let count = index - 1
+echo "end $&count" >> array.dump
 .endc

@@ -1,5 +1,5 @@
 # ============================================================================
-# post.py   Figures of the array, chips and macro benches
+# post.py   Figures of the array, chips, macro and remanence benches
 # ============================================================================
 
 import os
@@ -12,6 +12,10 @@ from . import dump, metrics
 CELLS = 64
 TILE_CELLS = 16
 ENROLL = "enroll"
+FRESH = "fresh"
+EXTREMES = ("cold_low", "cold_high", "hot_low", "hot_high")
+# first state of each forced pass: q pulled low reads 0, qb pulled low reads 1
+FORCED = {"q": 0, "b": 1}
 # A storage node pair closer than this share of the island supply has not resolved.
 RESOLVED_SHARE = 0.5
 # Logic thresholds on key and key_valid, as shares of vddd.
@@ -41,6 +45,14 @@ def array(passes):
     each = {one.label: 100.0 * metrics.fractional_hd(enrolled, response(one)) for one in others}
     figures |= {f"flips_{label}_pct": value for label, value in each.items()}
     figures["flips_worst_pct"] = metrics.worst(each)[1]
+    inner = [one for one in others if one.label not in EXTREMES]
+    if inner:
+        corners = [response(one) for one in others if one.label in EXTREMES]
+        if len(corners) != len(EXTREMES):
+            raise dump.DumpError("a grid dump needs all four extremes")
+        bounded = metrics.flipped(enrolled, corners)
+        figures["flips_extremes_pct"] = 100.0 * np.count_nonzero(bounded) / CELLS
+        figures["flips_inner_only_pct"] = 100.0 * np.count_nonzero(metrics.flipped(enrolled, [response(one) for one in inner]) & ~bounded) / CELLS
     figures["hw_enroll_pct"] = 100.0 * metrics.fractional_hw(enrolled)
     figures["dv_m2_mv"] = 1000.0 * float(np.mean(np.abs(by_label[ENROLL].field("m2", CELLS))))
     figures["m2_agree_pct"] = 100.0 * float(np.mean(response(by_label[ENROLL], "m2") == enrolled))
@@ -48,6 +60,56 @@ def array(passes):
     droops = {one.label: 100.0 * (1.0 - one.scalar("vmin") / one.scalar("vdd")) for one in passes}
     figures["droop_pct"] = metrics.worst(droops)[1]
     figures["unresolved_cells"] = max(unresolved(one) for one in passes)
+    return figures
+
+
+def duration(seconds):
+    """A time as a figure name: 2e-7 is 200n, 0.0025 is 2p5m."""
+    if not seconds > 0:
+        raise dump.DumpError(f"an off time of {seconds} s")
+    scale, unit = next(((scale, unit) for scale, unit in ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n")) if seconds >= 0.9995 * scale), (1e-12, "p"))
+    return f"{seconds / scale:.3g}".replace(".", "p") + unit
+
+
+def remanence(passes):
+    """Bits that a second wake takes from the residue of a forced first state."""
+    by_label = {record.label: record for record in passes}
+    if FRESH not in by_label:
+        raise dump.DumpError("the remanence dump has no fresh pass")
+    fresh = response(by_label[FRESH])
+    figures = {}
+    independent = []
+    wakes = [record.label for record in passes if record.label != FRESH]
+    if odd := [label for label in wakes if label.split("_", 1)[0] not in FORCED or "_" not in label]:
+        raise dump.DumpError(f"pass {odd[0]} is neither fresh nor a forced wake")
+    for off in dict.fromkeys(label.split("_", 1)[1] for label in wakes):
+        kept, residue = 0, np.zeros(CELLS)
+        for side, forced in FORCED.items():
+            record = by_label.get(f"{side}_{off}")
+            if record is None:
+                raise dump.DumpError(f"the remanence dump has no pass {side}_{off}")
+            first = response(record, "first")
+            if np.any(first != forced):
+                raise dump.DumpError(f"pass {side}_{off}: {np.count_nonzero(first != forced)} cells did not take the forced state")
+            # Only cells whose own bit is the other one tell residue from mismatch.
+            kept += int(np.count_nonzero((fresh != forced) & (response(record) == forced)))
+            residue += (1 if forced else -1) * record.field("m2", CELLS) / 2
+        seconds = by_label[f"q_{off}"].scalar("off")
+        if by_label[f"b_{off}"].scalar("off") != seconds:
+            raise dump.DumpError(f"passes q_{off} and b_{off} have different off times")
+        name = duration(seconds)
+        figures[f"repeat_{name}_pct"] = 100.0 * kept / CELLS
+        figures[f"rem_{name}_mv"] = 1000.0 * float(np.mean(residue))
+        independent.append((seconds, kept == 0))
+    if not independent:
+        raise dump.DumpError("the remanence dump has no second wake")
+    # shortest off time from which every longer one repeats no bit
+    longest_repeating = max((seconds for seconds, clean in independent if not clean), default=None)
+    after = [seconds for seconds, clean in independent if clean and (longest_repeating is None or seconds > longest_repeating)]
+    if after:
+        figures["independent_off_ms"] = 1000.0 * min(after)
+    figures["dv_m2_mv"] = 1000.0 * float(np.mean(np.abs(by_label[FRESH].field("m2", CELLS))))
+    figures["hw_fresh_pct"] = 100.0 * metrics.fractional_hw(fresh)
     return figures
 
 
@@ -94,7 +156,7 @@ def powerup(passes):
     }
 
 
-BENCHES = {"array": array, "chips": chips, "macro": macro, "powerup": powerup}
+BENCHES = {"array": array, "chips": chips, "macro": macro, "powerup": powerup, "remanence": remanence}
 
 
 def main(argv=None):

@@ -92,3 +92,81 @@ def test_command_line_fails_on_a_broken_dump(capsys):
     assert post.main(["array", str(CASES / "array_truncated.dump")]) == 1
     assert post.main(["array", str(CASES / "array_known.dump")]) == 0
     assert "flips_pct = 6.25" in capsys.readouterr().out
+
+
+def test_grid_flips_inside_the_extremes():
+    found = figures("array", "array_grid.dump")
+    # bits 3, 10, 20 and 40 at the extremes, bit 50 only at room_low
+    assert found["flips_pct"] == pytest.approx(500 / 64)
+    assert found["flips_extremes_pct"] == 6.25
+    assert found["flips_inner_only_pct"] == pytest.approx(100 / 64)
+    assert found["flips_room_low_pct"] == pytest.approx(100 / 64)
+    assert found["flips_cold_mid_pct"] == pytest.approx(100 / 64)
+
+
+def test_plain_array_dump_has_no_grid_figures():
+    assert "flips_extremes_pct" not in figures("array", "array_known.dump")
+
+
+def test_grid_needs_every_extreme():
+    text = (CASES / "array_grid.dump").read_text().replace("pass hot_high", "pass hot_other")
+    with pytest.raises(dump.DumpError):
+        post.array(dump.parse(text))
+
+
+def test_remanence_of_known_dump():
+    found = figures("remanence", "remanence_known.dump")
+    assert found["repeat_200n_pct"] == 100
+    assert found["repeat_10m_pct"] == pytest.approx(200 / 64)
+    assert found["repeat_100m_pct"] == 0
+    # q pulled low reads -shift, qb pulled low +shift
+    assert found["rem_200n_mv"] == pytest.approx(200)
+    assert found["rem_10m_mv"] == pytest.approx(4)
+    assert found["rem_100m_mv"] == pytest.approx(0, abs=1e-9)
+    assert found["independent_off_ms"] == pytest.approx(100)
+
+
+def test_remanence_in_either_pass_order():
+    passes = dump.read(CASES / "remanence_known.dump")
+    found = post.remanence([passes[0], *reversed(passes[1:])])
+    assert found["independent_off_ms"] == pytest.approx(100)
+    assert found["repeat_10m_pct"] == pytest.approx(200 / 64)
+
+
+def test_remanence_without_independent_wake():
+    passes = [one for one in dump.read(CASES / "remanence_known.dump") if not one.label.endswith("_3")]
+    found = post.remanence(passes)
+    assert "independent_off_ms" not in found
+    assert found["repeat_10m_pct"] == pytest.approx(200 / 64)
+
+
+def test_remanence_refuses_a_failed_forcing():
+    passes = dump.read(CASES / "remanence_known.dump")
+    passes[3].fields["first"][7] = 1.08
+    with pytest.raises(dump.DumpError):
+        post.remanence(passes)
+
+
+@pytest.mark.parametrize("label", ["fresh", "b_2"])
+def test_remanence_needs_fresh_and_both_sides(label):
+    passes = [one for one in dump.read(CASES / "remanence_known.dump") if one.label != label]
+    with pytest.raises(dump.DumpError):
+        post.remanence(passes)
+
+
+@pytest.mark.parametrize("seconds, name", [(2e-7, "200n"), (1e-5, "10u"), (0.0025, "2p5m"), (0.1, "100m"), (1.0, "1"), (30.0, "30")])
+def test_duration_names(seconds, name):
+    assert post.duration(seconds) == name
+
+
+def test_remanence_refuses_unequal_off_times():
+    passes = dump.read(CASES / "remanence_known.dump")
+    passes[4].fields["off"][0] = 0.02
+    with pytest.raises(dump.DumpError):
+        post.remanence(passes)
+
+
+def test_remanence_refuses_an_unknown_pass():
+    text = (CASES / "remanence_known.dump").read_text().replace("pass q_3", "pass extra")
+    with pytest.raises(dump.DumpError):
+        post.remanence(dump.parse(text))

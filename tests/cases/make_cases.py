@@ -32,6 +32,35 @@ def array_known():
     return lines + ["end 5"]
 
 
+def array_grid():
+    # bit 3 flips again at cold_mid, bit 50 only at room_low, away from every extreme
+    lines = array_known()[:-1]
+    for label, vdd, temp, flips in (("cold_mid", 1.2, -40, [3]), ("hot_mid", 1.2, 125, []), ("room_low", 1.08, 27, [50]), ("room_high", 1.32, 27, [])):
+        lines += power_up(label, vdd, temp, flips)
+    return lines + ["end 9"]
+
+
+def wake_pair(side, step, seconds, repeated, shift, pattern=PATTERN):
+    """A forced first state, then a second wake that keeps the cells in repeated."""
+    forced = 0 if side == "q" else 1
+    first = [(1 if forced else -1) * 1.08] * 64
+    bits = [forced if index in repeated else int(bit) for index, bit in enumerate(pattern)]
+    m2 = [(0.010 + 0.001 * (index % 7)) * (1 if bit == "1" else -1) + (shift if forced else -shift) for index, bit in enumerate(pattern)]
+    final = [1.08 if bit else -1.08 for bit in bits]
+    return [f"pass {side}_{step}", "vdd 1.08", f"off {seconds}", numbers("first", first), numbers("m2", m2), numbers("final", final)]
+
+
+def remanence_known():
+    ones = [index for index, bit in enumerate(PATTERN) if bit == "1"]
+    zeros = [index for index, bit in enumerate(PATTERN) if bit == "0"]
+    lines = power_up("fresh", 1.08, -40, [])
+    # every cell repeats at 200 ns, cells 6 and 10 at 10 ms, none at 100 ms
+    lines += wake_pair("q", 1, 2e-7, ones, 0.2) + wake_pair("b", 1, 2e-7, zeros, 0.2)
+    lines += wake_pair("q", 2, 0.01, [6, 10], 0.004) + wake_pair("b", 2, 0.01, [], 0.004)
+    lines += wake_pair("q", 3, 0.1, [], 0.0) + wake_pair("b", 3, 0.1, [], 0.0)
+    return lines + ["end 7"]
+
+
 def chips_known():
     # chip n is the pattern with its first 8n bits inverted
     lines = []
@@ -63,7 +92,7 @@ def powerup_known():
 
 def main():
     cases = {"array_known.dump": array_known(), "chips_known.dump": chips_known(), "macro_known.dump": macro_known(),
-             "powerup_known.dump": powerup_known()}
+             "powerup_known.dump": powerup_known(), "array_grid.dump": array_grid(), "remanence_known.dump": remanence_known()}
     good = array_known()
     cases["array_truncated.dump"] = good[:-3]
     cases["array_garbled.dump"] = [line.replace("0.011", "0.0x1", 1) for line in good]
