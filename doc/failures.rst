@@ -178,6 +178,21 @@ P3 and P4 at 2.4/0.5 um, while the island droop stays below 6.1% in the
 array bench. The remanence run on the whole array (``make remanence``)
 states the off time after which a wake gives an independent response.
 
+3.10 A prompt second wake repeats the key
+-----------------------------------------
+
+The remanence bench (whole array, extracted puf_cell, ss_cold, seeds 1 and 2)
+forces every cell into one state, clamps the island for an off time and
+wakes the array again. After 200 ns, about the shortest off time that the
+sequencer allows, the second wake returned the forced state in 89 and 100%
+of the cells whose own bit is the other one, after 1 ms in 25 and 17%,
+after 5 ms in 6.3 and 1.6%, and from 10 ms on in none. While the island is
+clamped, rstd is at ground and the diode loads are cut, so the storage nodes
+lose their charge only by leakage, which is slowest at -40 C, and the next
+M2 amplifies what is left. The design has no fix yet. The datasheet asks for
+at least 10 ms between the start of DOWN and the next wake, and a cell that
+empties its storage nodes during DOWN or M1 would remove that limit.
+
 4 Benches
 =========
 
@@ -317,6 +332,18 @@ nothing, while a cap_cmim left at its default mm_ok=1 shifts the draws of the
 devices after it. Any such change, like a re-sized cell, gives each seed a
 new response, so flips are only ever compared against an enrollment of the
 same netlist.
+
+4.8 Sleep bench stopped at a slow, cold crossing
+------------------------------------------------
+
+At the crossing ss_cold_bcs (ss transistors with bcs passives, 1.08 V,
+-40 C) the sleep bench stopped with 'timestep too small' at 91 ns on
+xhost.clk_b, just after a clock edge, and gave no figures. The bench runs at
+reltol 1e-3, and at slow process and -40 C the flops of the sequencer stop
+Newton after a clock edge, as in Section 4.5. The same deck with reltol 1e-4
+ran to the end and read 0.095 nA. The sleep rows are judged at ff_hot only,
+so CI is not affected. The bench is unchanged, and a run of it at a slow,
+cold corner needs reltol 1e-4.
 
 5 Layout
 ========

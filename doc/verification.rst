@@ -1,0 +1,418 @@
+=============================
+pufrise verification records
+=============================
+
+1 Record
+========
+
+The runs in this document are made outside CI by make targets and are
+recorded here rather than gated. They take the benches of the sign-off
+configuration to the crossings of the specification's ranges, measure how
+long the whole array keeps its previous state between wakes, and sweep the
+flips over the full grid of supply and temperature.
+
+Every run is a ``signoff sim`` of the benches that CI runs. Each bench that
+holds the array (cell, array, chips, sleep, remanence and macro) simulates
+the extracted puf_cell, because puf_cell has a layout key in
+signoff/pufrise.toml. The header, power-good, reset generator, column mux and
+latch are their schematics, and the sequencer and the bench logic are kit
+standard cells. No run in this document used ``--schematic``. Mismatch
+samples take signoff's fixed seeds, seed n for sample n with ``--seed`` left
+at 0, so "seeds 1 and 2" are the runs named sample_1 and sample_2.
+
+The targets below start the runs. None of them runs in CI. The CPU time is
+the user and system time of the ``signoff sim`` commands and of every
+ngspice run below them, measured while other work shared the machine, so
+wall times are longer than on an idle machine.
+
+=====================  ===================================================  ==============
+Target                 Runs                                                 CPU minutes
+=====================  ===================================================  ==============
+make crossings         header, cell, sleep, array and chips at the          @CROSS_CPU@
+                       crossings (Section 2)
+make crossings-macro   whole macro at a crossing of vddd against vdda       @MACRO_CPU@
+make remanence         remanence bench at ss_cold, seeds 1 and 2            45.1
+                       (Section 3)
+make grid              array bench with grid = 1 at tt, seeds 1 to 8        49.7
+                       (Section 4)
+=====================  ===================================================  ==============
+
+Each target takes ``JOBS=N`` for the number of ngspice runs at once.
+
+2 Crossings
+===========
+
+2.1 Corners
+-----------
+
+The locked corners put slow transistors with cold, low supply and slow
+passives, and fast transistors with hot, high supply and fast passives. The
+crossings take each of those apart. They are the corners below, added by
+signoff/crossings/pufrise_crossings.toml, which includes signoff/pufrise.toml.
+signoff lets a configuration add corners of its own beside the locked ones,
+but in signoff/pufrise.toml every row without a corner list of its own
+(pg_threshold, ramp_time and remanence) would then be judged at them in CI,
+so they are kept in a configuration of their own.
+
+=================  =======  ========  ========  ======  ================  ===========================================
+Corner             Process  vdda (V)  vddd (V)  T (C)   res, cap, hbt     Crossing
+=================  =======  ========  ========  ======  ================  ===========================================
+ss_cold_high       ss       1.32      1.32      -40     wcs               slow and cold at high supply
+ff_hot_low         ff       1.08      1.08      125     bcs               fast and hot at low supply
+ss_cold_bcs        ss       1.08      1.08      -40     bcs               slow transistors, fast passives
+ff_hot_wcs         ff       1.32      1.32      125     wcs               fast transistors, slow passives
+ff_hot_vddd_low    ff       1.32      1.08      125     bcs               vddd 0.24 V below vdda
+ff_hot_vddd_high   ff       1.08      1.32      125     bcs               vddd 0.24 V above vdda
+ss_cold_vddd_low   ss       1.32      1.08      -40     wcs               vddd 0.24 V below vdda
+ss_cold_vddd_high  ss       1.08      1.32      -40     wcs               vddd 0.24 V above vdda
+tt_hot_vddd_low    tt       1.32      1.08      125     typ               vddd below vdda, single macro run
+=================  =======  ========  ========  ======  ================  ===========================================
+
+Each bench runs at the crossings that bear on it. The array bench sets its
+own supply and temperature for each pass, so only the passive crossings are
+new to it. The cell bench has no vddd. The vddd crossings of the sleep and
+chips benches are run at fast process only, where a logic input that sits
+0.24 V below the rail of its receiver leaks most.
+
+======  ===================================================  ====================
+Bench   Corners                                              Seeds
+======  ===================================================  ====================
+header  all eight block crossings                            nominal models
+cell    ss_cold_high, ff_hot_low, ss_cold_bcs, ff_hot_wcs    nominal, 1 and 2
+sleep   those four, ff_hot_vddd_low, ff_hot_vddd_high        nominal models
+array   ss_cold_bcs, ff_hot_wcs                              1 and 2
+chips   the four of the cell, ff_hot_vddd_low,               1 and 2
+        ff_hot_vddd_high
+======  ===================================================  ====================
+
+``make crossings JOBS=3`` runs, for each bench, the command below with that
+bench's corners, and keeps its output in build/crossings/BENCH.txt::
+
+    signoff sim signoff/crossings/pufrise_crossings.toml BENCH --corner CORNERS [--samples 2] -j 3 --out build/crossings/BENCH
+
+2.2 Rows at the crossings
+-------------------------
+
+The table below gives every row that these benches carry, judged by
+``signoff sim`` at the crossings of Section 2.1.
+
+Status is signoff's, against the specification's limit at every corner
+listed, and "not measured" where a run gave no value.
+
+=============  ===============  ============================  ===================================  ============
+Row            Limit            Worst at the crossings        Where                                Status
+=============  ===============  ============================  ===================================  ============
+pg_threshold   at least 90%     99.90%                        ss_cold_high                         met
+ramp_time      at most 300 ns   40.56 ns                      ss_cold_vddd_high                    met
+eval_charge    at most 12.5 fC  176.4 fC (45.9 to 176.4)      ff_hot_wcs, seed 2                   missed
+remanence      at most 1 mV     361.6 mV (0.010 to 361.6)     ss_cold_bcs, nominal                 missed
+sleep_current  at most 200 nA   175.8 nA                      ff_hot_wcs                           not measured
+ibias_sleep    at most 50 mV    -0.17 mV                      ff_hot_wcs                           not measured
+island_droop   at most 10%      7.92%                         ff_hot_wcs, seed 2                   met
+flips          mean at most 5%  10.16%                        ss_cold_bcs, mean of seeds 1 and 2   missed
+flips_stretch  at most 2%       10.16%                        ss_cold_bcs, mean of seeds 1 and 2   missed
+uniqueness     42 to 58%        48.66% (48.66 to 50.33)       ss_cold_high, seed 1                 met
+weight         40 to 60%        48.63% (48.63 to 50.78)       ss_cold_bcs, seed 1                  met
+=============  ===============  ============================  ===================================  ============
+
+sleep_current and ibias_sleep are not measured because the sleep run at
+ss_cold_bcs stopped (Section 2.9). Every other run gave its figures. The
+rows that are missed here (eval_charge, remanence and flips) are also missed
+at the locked corners and stand in signoff/pending.
+
+2.3 Header and power-good
+-------------------------
+
+The header bench (schematic header and power-good, kit inverters on vddd)
+gives the figures below at the eight block crossings.
+
+=================  =======  ==========  =========  =========  ==========  ==========
+Corner             pg (ns)  vddi at pg  Ramp (ns)  Droop (%)  Cycle (pJ)  Sleep (nA)
+                            (% vdda)
+=================  =======  ==========  =========  =========  ==========  ==========
+ss_cold_high       34.44    99.90       27.59      5.07       15.42       0.55
+ff_hot_low         34.53    99.93       25.89      6.79       11.56       88.0
+ss_cold_bcs        39.51    99.94       31.37      6.69       9.76        0.49
+ff_hot_wcs         32.43    99.92       24.19      5.26       17.99       92.5
+ff_hot_vddd_low    31.96    99.91       24.12      6.42       17.73       92.5
+ff_hot_vddd_high   34.49    99.92       25.86      6.78       11.56       88.0
+ss_cold_vddd_low   34.57    99.90       27.66      5.07       15.41       0.55
+ss_cold_vddd_high  40.56    99.95       31.96      5.50       10.08       0.52
+=================  =======  ==========  =========  =========  ==========  ==========
+
+pg is the time from the enable on vddd to pg, the ramp runs to 90% of vdda,
+the droop is that of the 1 ns evaluation load, and the sleep figure is the
+header's own leakage from vdda and the bias line.
+
+The header works at every crossing. With vddd 0.24 V below vdda at ff and
+125 C, the case of design-review finding DR-5, pg comes at 31.96 ns against
+31.88 ns at ff_hot with equal rails, and the sleep leakage is 92.5 nA at
+both, so the rebuffer on vdda takes the low logic level without a stall. At
+every vddd crossing pg moves by at most 0.13 ns from the corner that differs
+only in vddd (ff_hot, ss_cold, ff_hot_low or ss_cold_high, the first two
+from ``signoff sim signoff/pufrise.toml header --corner ss_cold,ff_hot``).
+
+2.4 Cell
+--------
+
+The cell bench (extracted puf_cell, schematic reset generator) gives the
+figures below. The evaluation charge and the M2 time are from seeds 1 and 2,
+and the remanence is that of the row, from the nominal models, with the
+values of seeds 1 and 2 beside it.
+
+=============  ==============  ========  ==============  ============  =======
+Corner         Charge (fC)     M2 (ns)   Remanence (mV)  Remanence     Read
+               seeds 1, 2                nominal         seeds 1, 2
+=============  ==============  ========  ==============  ============  =======
+ss_cold_high   65.0, 83.7      2.8       238.6           223.9, 221.7  right
+ff_hot_low     88.5, 119.5     2.8       0.41            0.36, 0.40    right
+ss_cold_bcs    45.9, 50.9      4.3       361.6           349.1, 345.8  right
+ff_hot_wcs     128.6, 176.4    2.2       0.010           0.11, 0.08    right
+=============  ==============  ========  ==============  ============  =======
+
+Read is the bench's read_ok, from the fresh run and both forced runs.
+
+The cell evaluates and reads right at every crossing. The evaluation charge
+misses the 12.5 fC of its row everywhere, as at the locked corners, and is
+highest with slow passives at fast process (176.4 fC at ff_hot_wcs). The
+remanence row is missed at both slow crossings, by the residue that pufrise
+design failures, Section 3.9 describes, and met at both fast ones, where the
+storage nodes discharge within the 160 ns of DOWN.
+
+2.5 Sleep current
+-----------------
+
+The sleep bench (whole macro with the extracted puf_cell, island off, clock
+running) gives the figures below.
+
+=================  ==============  ===================  ================
+Corner             Current (nA)    ibias above vdda     vddi asleep
+                                   (mV)                 (mV)
+=================  ==============  ===================  ================
+ss_cold_high       0.24            -0.0002              0.00000007
+ff_hot_low         160.4           -0.15                0.00007
+ss_cold_bcs        no value        no value             no value
+ff_hot_wcs         175.8           -0.17                0.00006
+ff_hot_vddd_low    175.6           -0.17                0.00006
+ff_hot_vddd_high   160.5           -0.15                0.00007
+=================  ==============  ===================  ================
+
+The sleep current stays within the 200 nA of its row wherever it was
+measured, and the vddd crossings move it by less than 0.2 nA, so no logic
+input leaks through its rebuffer while asleep. The run at ss_cold_bcs gave no
+value: ngspice stopped with 'timestep too small' at 91 ns, just after a clock
+edge, on xhost.clk_b (Section 2.9).
+
+2.6 Array
+---------
+
+The array bench (extracted puf_cell, schematic header, reset generator and
+column mux) gives the figures below at the passive crossings, seeds 1 and 2.
+Each flips figure is against that seed's own enrollment at 1.2 V and 27 C.
+
+=============  ====  =========  ====================  =========  ==========  ==========
+Corner         Seed  Flips (%)  Worst extreme (%)     Droop (%)  M2 agrees   Unresolved
+                                                                 (%)
+=============  ====  =========  ====================  =========  ==========  ==========
+ss_cold_bcs    1     12.50      6.25 (hot_high)       5.87       76.6        0
+ss_cold_bcs    2     7.81       4.69 (cold_low)       5.81       82.8        0
+ff_hot_wcs     1     12.50      7.81 (hot_high)       7.88       71.9        0
+ff_hot_wcs     2     6.25       3.13 (three tied)     7.92       82.8        0
+=============  ====  =========  ====================  =========  ==========  ==========
+
+The means over seeds 1 and 2 are 10.16% at ss_cold_bcs and 9.38% at
+ff_hot_wcs against the 5% of the flips row.
+
+@ARRAY_TEXT@
+
+2.7 Chips
+---------
+
+The chips bench (eight copies of header, reset generator and array with the
+extracted puf_cell) gives the figures below, seeds 1 and 2.
+
+=================  ===========================  ===========================
+Corner             Inter-chip distance (%)      Weight (%)
+                   seeds 1, 2                   seeds 1, 2
+=================  ===========================  ===========================
+ss_cold_high       48.66, 49.33                 48.83, 50.39
+ff_hot_low         50.28, 49.33                 50.59, 50.00
+ss_cold_bcs        49.16, 50.06                 48.63, 50.20
+ff_hot_wcs         50.33, 49.16                 50.78, 49.80
+ff_hot_vddd_low    50.11, 49.16                 50.78, 49.80
+ff_hot_vddd_high   50.28, 49.33                 50.59, 50.00
+=================  ===========================  ===========================
+
+No cell of any chip was left unresolved. Uniqueness and weight hold within
+their rows at every crossing, although both rows are judged at tt only. The
+responses at ff_hot_vddd_high equal those at ff_hot_low, which differs only
+in vddd.
+
+2.8 Whole macro
+---------------
+
+@MACRO_TEXT@
+
+2.9 Failures at the crossings
+-----------------------------
+
+Every block kept working at every crossing: the header reached pg, every
+cell resolved and read right, no chip left a cell unresolved, and the
+rebuffered logic inputs took vddd 0.24 V above and below vdda. The misses
+and the one run without figures are listed below.
+
+=======  ===========================  =============================================  ==========================================
+Bench    Crossing                     Seen                                           Cause
+=======  ===========================  =============================================  ==========================================
+sleep    ss_cold_bcs                  ngspice stopped with 'timestep too small' at   The bench's reltol of 1e-3 at slow process
+                                      91 ns on xhost.clk_b, so no figures            and -40 C (pufrise design failures,
+                                                                                     Section 4.8). The same deck with reltol
+                                                                                     1e-4 read 0.095 nA.
+cell     ss_cold_high, ss_cold_bcs    remanence 238.6 and 361.6 mV against 1 mV      Residue kept through M2, as at the locked
+                                                                                     corners (pufrise design failures,
+                                                                                     Section 3.9).
+cell     all four                     evaluation charge 45.9 to 176.4 fC against     As at the locked corners (pufrise design
+                                      12.5 fC, highest at ff_hot_wcs                 failures, Section 3.2). The rise with
+                                                                                     slow passives was not traced.
+array    ss_cold_bcs, ff_hot_wcs      flips 10.16% and 9.38% (means of seeds 1       As at the locked corners (pufrise design
+                                      and 2) against 5%                              failures, Section 3.5).
+=======  ===========================  =============================================  ==========================================
+
+3 Remanence of the whole array
+==============================
+
+The cells start a wake from whatever their storage nodes still hold. While
+the island is clamped, rstd is at ground and the diode loads are cut, so the
+storage nodes discharge only by leakage, and M1 and M2 do not erase a
+residue of more than a few millivolts (pufrise design failures, Section
+3.9). The remanence bench measures the off time after which a wake no longer
+repeats the previous key.
+
+3.1 Bench
+---------
+
+bench/remanence.sp holds the circuit of the array bench (logic drivers on
+vddd, header, reset generator, array with the extracted puf_cell, column mux
+as bit-line load) and wakes it twice in one transient. Each wake holds the
+header enable 160 ns before rst is released, as the array bench does. DOWN
+switches the header off and raises rst 260 ns after the start, and the off
+time runs from there to the next header enable, while the header's clamp
+holds the island. The second wake is read when its rstd falls (M2) and
+60 ns after rst is released (final).
+
+The first wake forces every cell into one state through an NMOS switch on q
+(or on qb) that is held on until 220 ns. Each storage node carries such a
+switch, so the loads of q and qb stay equal. The switches draw no mismatch
+and come after the array, so every cell keeps its draw, and their gates are
+parked at -0.3 V after the forcing so that their leakage takes no part in the
+discharge. Each off time is run twice, once with every q and once with every
+qb pulled low, and a fresh power-up from an operating point with the island
+clamped gives each cell's own bit. A cell whose own bit differs from the
+forced state shows in its second wake whether the residue or its mismatch
+decides, and every cell is such a cell in exactly one of the two runs. The
+step limit of each run is 1/500 of the off time, at least 5 ns.
+
+The bench prints, for each off time:
+
+- repeat_OFF_pct, the share of the 64 cells whose second wake returns the
+  forced state against their own bit. An independent draw repeats none, a
+  full memory all 64.
+- rem_OFF_mv, half the difference of the M2 difference between the run with
+  qb and the run with q pulled low, averaged over the 64 cells. It is the
+  cell bench's remanence taken over the whole array.
+- independent_off_ms, the shortest swept off time at which neither it nor
+  any longer one repeats a bit.
+
+3.2 Results
+-----------
+
+``make remanence JOBS=1``, which runs ``signoff sim signoff/pufrise.toml
+remanence --corner ss_cold --samples 2 -j 1 --out build/remanence``, gave the
+figures below at ss_cold (ss, 1.08 V, -40 C, wcs passives) with seeds 1 and 2
+on the extracted puf_cell.
+
+==========  ===================  ===================  ===================  ===================
+Off time    Repeated (%)         Repeated (%)         Residue (mV)         Residue (mV)
+            seed 1               seed 2               seed 1               seed 2
+==========  ===================  ===================  ===================  ===================
+200 ns      89.1                 100                  268.1                340.0
+1 ms        25.0                 17.2                 31.1                 33.7
+2 ms        10.9                 6.3                  15.2                 18.5
+5 ms        6.3                  1.6                  6.0                  7.5
+10 ms       0                    0                    9.9                  6.3
+100 ms      0                    0                    0.00002              0.00001
+==========  ===================  ===================  ===================  ===================
+
+The fresh responses have weights of 45.3% (seed 1) and 67.2% (seed 2) and a
+mean M2 difference of 31.0 and 43.6 mV.
+
+At ss_cold a wake gives a response independent of the previous one only
+when at least 10 ms have passed since the previous DOWN began. A wake as
+prompt as the sequencer allows (200 ns) repeats 89 and 100% of the forced
+bits, so it returns the previous key whatever the mismatch, and between 1 and
+5 ms part of the key still follows the residue. The mean residue of seed 1
+is 9.9 mV at 10 ms against 6.0 mV at 5 ms. This was not examined further,
+and no bit repeats at 10 ms in either seed. The other corners were not run.
+Leakage is far higher at 125 C, so the off time found at -40 C is expected
+to bound them, but that is not shown here.
+
+
+4 Flips over the supply and temperature grid
+============================================
+
+The array bench compares each power-up with enrollment at 1.2 V and 27 C at
+the four extremes of supply and temperature only. The flips row rests on the
+assumption that those four bound the flips over the whole range, and the
+full 3 by 3 grid of supply (1.08, 1.2 and 1.32 V) and temperature (-40, 27
+and 125 C) checks it.
+
+4.1 Bench
+---------
+
+The grid is the array bench itself with its parameter grid set to 1, which
+adds four passes to the five of the gated bench: cold_mid (1.2 V, -40 C),
+hot_mid (1.2 V, 125 C), room_low (1.08 V, 27 C) and room_high (1.32 V,
+27 C). Every pass is a new transient from a fresh operating point, as in the
+gated bench, so the first five passes are those of the gated bench at the
+same seed. The post-processing adds two figures when inner points are
+present:
+
+- flips_extremes_pct, the share of bits that differ from enrollment at any of
+  the four extremes, which is the gated bench's flips_pct,
+- flips_inner_only_pct, the share of bits that differ at an inner point of
+  the grid and at none of the four extremes.
+
+4.2 Results
+-----------
+
+``make grid JOBS=2``, which runs ``signoff sim signoff/pufrise.toml array
+--corner tt --samples 8 --at grid=1 -j 2 --out build/grid``, gave the figures
+below at tt with seeds 1 to 8 on the extracted puf_cell. Each value is the
+share of the 64 bits that differ from that seed's enrollment.
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+Seed    1.08   1.2    1.32   1.08   1.32   1.08   1.2    1.32   Extremes  Inner only
+        -40    -40    -40    27     27     125    125    125
+======  =====  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+1       3.13   0      0      0      1.56   4.69   6.25   9.38   12.50     0
+2       3.13   0      1.56   1.56   3.13   7.81   7.81   7.81   10.94     0
+3       3.13   1.56   1.56   1.56   0      0      0      0      3.13      0
+4       1.56   0      0      0      1.56   1.56   1.56   1.56   3.13      0
+5       3.13   1.56   1.56   1.56   3.13   6.25   7.81   10.94  14.06     0
+6       0      0      0      0      0      0      0      0      0         0
+7       4.69   1.56   0      3.13   1.56   6.25   7.81   6.25   10.94     0
+8       3.13   1.56   1.56   0      3.13   3.13   3.13   4.69   7.81      0
+Mean    2.73   0.78   0.78   0.98   1.76   3.71   4.30   5.08   7.81      0
+======  =====  =====  =====  =====  =====  =====  =====  =====  ========  ==========
+
+The column heads give the supply in V over the temperature in C. The grid
+as a whole flips 7.81% of the bits (mean of the 8 seeds), the same as the
+four extremes alone, and no bit of any seed flips at an inner point without
+also flipping at one of the extremes. The four extremes therefore bound the
+flips figure at tt. A single inner point can flip more bits than each
+extreme on its own: hot_mid flips 7.81% in seed 7 against 6.25% at both hot
+extremes, so a figure taken at one extreme is not a bound for one inner
+point. Most flips come at 125 C at every supply, and at -40 C the low supply
+flips most. Only tt was run, and the mean of 7.81% misses the 5% of the
+flips row, as the gated bench does at every corner.
+
