@@ -78,8 +78,10 @@ that is not built yet, which stands in ``signoff/pending``.
      - medium
      - Every logic signal is rebuffered by an inverter pair on its receiving
        rail.
-     - Later: the crossings runs with vddd 0.24 V above and below vdda, on the
-       header bench and the macro (a make target, recorded).
+     - Recorded: the header bench with vddd 0.24 V above and below vdda at
+       ff, 125 C and ss, -40 C (``make crossings``, pufrise verification
+       records, Section 2.3). The macro at those crossings is
+       ``make crossings-macro``, Section 2.8.
    * - DR-6
      - A Norton bias source drives the unloaded ibias pin far above vdda in
        sleep, and the bias returns through vdda at five times the sleep limit.
@@ -106,8 +108,10 @@ that is not built yet, which stands in ``signoff/pending``.
      - Every power-up in the benches starts from a fresh operating point, and
        M2 is made long enough to settle to the same difference from either
        old state (SR-1).
-     - Covered now: the row remanence of the cell bench (SR-1). Later: the
-       remanence run on the whole array at ss_cold (make target).
+     - Covered now: the row remanence of the cell bench (SR-1). Recorded:
+       the remanence run on the whole array at ss_cold (``make remanence``,
+       pufrise verification records, Section 3), which finds no repeated
+       bit from an off time of 10 ms on.
    * - DR-9
      - With the clamp gated on en the island floats low in sleep, and the
        planned header fault could not move the sleep row.

@@ -28,7 +28,7 @@ wall times are longer than on an idle machine.
 =====================  ===================================================  ==============
 Target                 Runs                                                 CPU minutes
 =====================  ===================================================  ==============
-make crossings         header, cell, sleep, array and chips at the          @CROSS_CPU@
+make crossings         header, cell, sleep, array and chips at the          126.7
                        crossings (Section 2)
 make crossings-macro   whole macro at a crossing of vddd against vdda       @MACRO_CPU@
 make remanence         remanence bench at ss_cold, seeds 1 and 2            45.1
@@ -172,12 +172,17 @@ ff_hot_wcs     128.6, 176.4    2.2       0.010           0.11, 0.08    right
 
 Read is the bench's read_ok, from the fresh run and both forced runs.
 
-The cell evaluates and reads right at every crossing. The evaluation charge
-misses the 12.5 fC of its row everywhere, as at the locked corners, and is
-highest with slow passives at fast process (176.4 fC at ff_hot_wcs). The
+The cell evaluates and reads right at every crossing. For comparison,
+``signoff sim signoff/pufrise.toml cell --corner ss_cold,ff_hot --samples 2``
+on the same extracted cell gives 46.1 and 51.1 fC with a remanence of
+360.8 mV at ss_cold, and 128.3 and 176.0 fC with 0.16 mV at ff_hot. The
+passive crossings therefore move the cell by less than 1 fC and 1 mV, and
+the high supply at ss_cold_high lowers the remanence to 238.6 mV. The
+evaluation charge misses the 12.5 fC of its row everywhere, and the
 remanence row is missed at both slow crossings, by the residue that pufrise
-design failures, Section 3.9 describes, and met at both fast ones, where the
-storage nodes discharge within the 160 ns of DOWN.
+design failures, Section 3.9 describes. Both rows are missed at the locked
+corners as well. At the fast crossings the storage nodes discharge within
+the 160 ns of DOWN and the remanence row is met.
 
 2.5 Sleep current
 -----------------
@@ -223,7 +228,13 @@ ff_hot_wcs     2     6.25       3.13 (three tied)     7.92       82.8        0
 The means over seeds 1 and 2 are 10.16% at ss_cold_bcs and 9.38% at
 ff_hot_wcs against the 5% of the flips row.
 
-@ARRAY_TEXT@
+For comparison, ``signoff sim signoff/pufrise.toml array --corner
+ss_cold,ff_hot --samples 2`` on the same extracted cell gives 12.50 and
+7.81% at ss_cold and 10.94 and 6.25% at ff_hot. Fast passives at ss_cold
+leave the flips of both seeds unchanged, and slow passives at ff_hot add
+one flipped bit to seed 1 (12.50 against 10.94%). The droop stays below
+8% at both crossings. The flips row is missed here as it is at every locked
+corner.
 
 2.7 Chips
 ---------
@@ -272,8 +283,8 @@ cell     ss_cold_high, ss_cold_bcs    remanence 238.6 and 361.6 mV against 1 mV 
                                                                                      corners (pufrise design failures,
                                                                                      Section 3.9).
 cell     all four                     evaluation charge 45.9 to 176.4 fC against     As at the locked corners (pufrise design
-                                      12.5 fC, highest at ff_hot_wcs                 failures, Section 3.2). The rise with
-                                                                                     slow passives was not traced.
+                                      12.5 fC, highest at ff_hot_wcs                 failures, Section 3.2), where the
+                                                                                     extracted cell reads up to 176.0 fC.
 array    ss_cold_bcs, ff_hot_wcs      flips 10.16% and 9.38% (means of seeds 1       As at the locked corners (pufrise design
                                       and 2) against 5%                              failures, Section 3.5).
 =======  ===========================  =============================================  ==========================================
@@ -416,3 +427,30 @@ point. Most flips come at 125 C at every supply, and at -40 C the low supply
 flips most. Only tt was run, and the mean of 7.81% misses the 5% of the
 flips row, as the gated bench does at every corner.
 
+5 Run time
+==========
+
+The runs of this document took the CPU and wall times below, with the
+number of ngspice runs at once given as -j. Other work shared the machine
+throughout, so the wall times are longer than on an idle machine. None of
+these runs is part of CI, whose budget they do not touch.
+
+=================================================  ===  ===========  ============
+Run                                                -j   CPU minutes  Wall minutes
+=================================================  ===  ===========  ============
+header at eight crossings                          3    0.2          0.1
+cell at four crossings, nominal and seeds 1, 2     3    10.0         3.4
+sleep at six crossings                             3    30.9         12.4
+array at two crossings, seeds 1, 2                 2    10.2         5.3
+chips at six crossings, seeds 1, 2                 2    75.4         40.3
+make crossings, total of the five above                 126.7
+make crossings-macro, tt_hot_vddd_low, seeds 1, 2  2    @MACRO_CPU@  @MACRO_WALL@
+make remanence, seeds 1 and 2                      1    45.1         48.3
+make grid, seeds 1 to 8                            2    49.7         25.6
+cell at ss_cold and ff_hot, for comparison         1    4.9          5.2
+array at ss_cold and ff_hot, for comparison        1    13.6         13.6
+sleep deck at ss_cold_bcs with reltol 1e-4         1    14.8         15.1
+=================================================  ===  ===========  ============
+
+The five crossing benches were run one at a time with the commands that
+``make crossings`` runs.

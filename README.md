@@ -37,6 +37,7 @@ Every figure of this datasheet holds over the conditions below.
 | Junction temperature | -40 | 27 | 125 | C |
 | clk frequency | | 50 | | MHz |
 | ibias | | 1 | | uA |
+| Off time from DOWN to the next wake, for a response independent of the last | 10 | | | ms |
 
 ## 3 Operation
 
@@ -160,7 +161,9 @@ make test    # pytest, the directed sequencer test, and signoff run on every con
 key of the first. `make pictures` renders doc/puf_cell.png and
 doc/puf_tile.png with KLayout. `make help` lists every target, and one bench
 runs at one corner with `make sim BENCH=array CORNER=ss_cold`, which takes two
-mismatch seeds where a row on the bench is sampled.
+mismatch seeds where a row on the bench is sampled. `make crossings`,
+`make crossings-macro`, `make remanence` and `make grid` make the runs that
+doc/verification.rst records. They are not run in CI.
 
 ## 7 Sign-off
 
@@ -202,3 +205,4 @@ With reltol 1e-3 it stopped at sf_cold (pufrise design failures, Section 4.1). T
 - doc/design_review.rst: findings of the plan's review and where each is covered.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/layout.rst: the drawn cell and tile, their matching and verification.
+- doc/verification.rst: runs recorded outside CI (crossings, remanence of the whole array, the full supply and temperature grid).
