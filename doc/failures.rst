@@ -345,6 +345,21 @@ ran to the end and read 0.095 nA. The sleep rows are judged at ff_hot only,
 so CI is not affected. The bench is unchanged, and a run of it at a slow,
 cold corner needs reltol 1e-4.
 
+4.9 Array bench over its run-time budget
+----------------------------------------
+
+One array run of five power-ups took about 2.6 CPU minutes at tt, so the
+40 runs of CI took about 100 core-minutes against the plan's 40. Each pass
+set its supply with alterparam, whose reset parses the kit's model libraries
+again, about 10 s a pass. The supplies and logic pulses are now altered in
+place, which gives the same bits and M2 differences at tt (seed 1), and the
+passes run at trtol 20, which takes 205 instead of 280 time points a pass
+with the same bits and M2 differences within 4 mV. At reltol 1e-3 the M2
+differences moved by up to 22 mV and three bits changed (tt, seed 1), and
+with trtol 20 as well the run stopped with 'timestep too small' on the bias
+reference, so the array keeps reltol 1e-4. A run now takes about 2 CPU
+minutes on a loaded machine.
+
 5 Layout
 ========
 
