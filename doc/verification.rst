@@ -30,7 +30,7 @@ Target                 Runs                                                 CPU 
 =====================  ===================================================  ==============
 make crossings         header, cell, sleep, array and chips at the          126.7
                        crossings (Section 2)
-make crossings-macro   whole macro at a crossing of vddd against vdda       @MACRO_CPU@
+make crossings-macro   whole macro at a crossing of vddd against vdda       79.0
 make remanence         remanence bench at ss_cold, seeds 1 and 2            45.1
                        (Section 3)
 make grid              array bench with grid = 1 at tt, seeds 1 to 8        49.7
@@ -47,7 +47,9 @@ Each target takes ``JOBS=N`` for the number of ngspice runs at once.
 
 The locked corners put slow transistors with cold, low supply and slow
 passives, and fast transistors with hot, high supply and fast passives. The
-crossings take each of those apart. They are the corners below, added by
+crossings take each of those apart. Slow and cold is taken at 1.32 V,
+because ss_cold already holds it at 1.08 V. The crossings are the corners
+below, added by
 signoff/crossings/pufrise_crossings.toml, which includes signoff/pufrise.toml.
 signoff lets a configuration add corners of its own beside the locked ones,
 but in signoff/pufrise.toml every row without a corner list of its own
@@ -93,11 +95,9 @@ bench's corners, and keeps its output in build/crossings/BENCH.txt::
 2.2 Rows at the crossings
 -------------------------
 
-The table below gives every row that these benches carry, judged by
-``signoff sim`` at the crossings of Section 2.1.
-
-Status is signoff's, against the specification's limit at every corner
-listed, and "not measured" where a run gave no value.
+The table below gives every row that these benches carry, as ``signoff
+sim`` judged it against the specification's limit at the crossings of
+Section 2.1. A row is "not measured" where a run gave no value.
 
 =============  ===============  ============================  ===================================  ============
 Row            Limit            Worst at the crossings        Where                                Status
@@ -150,7 +150,7 @@ The header works at every crossing. With vddd 0.24 V below vdda at ff and
 both, so the rebuffer on vdda takes the low logic level without a stall. At
 every vddd crossing pg moves by at most 0.13 ns from the corner that differs
 only in vddd (ff_hot, ss_cold, ff_hot_low or ss_cold_high, the first two
-from ``signoff sim signoff/pufrise.toml header --corner ss_cold,ff_hot``).
+from ``signoff sim signoff/pufrise.toml header`` at the locked corners).
 
 2.4 Cell
 --------
@@ -262,7 +262,34 @@ in vddd.
 2.8 Whole macro
 ---------------
 
-@MACRO_TEXT@
+The whole macro takes about 20 CPU minutes a run on an idle machine, so
+its vddd crossings stand as a case that has not been run. It is eight runs
+(four corners, seeds 1 and 2):
+
+::
+
+    make crossings-macro JOBS=3
+    # signoff sim signoff/crossings/pufrise_crossings.toml macro
+    #   --corner ff_hot_vddd_low,ss_cold_vddd_low,ff_hot_vddd_high,ss_cold_vddd_high
+    #   --samples 2 -j 3 --out build/crossings/macro
+
+One crossing was run at typical process, with vdda at 1.32 V, vddd at
+1.08 V and 125 C (``make crossings-macro MACRO_CORNERS=tt_hot_vddd_low
+JOBS=2``, extracted puf_cell, sequencer as kit cells). It gave the figures
+below.
+
+====  ===========  ===============  ===========  ==========
+Seed  Read errors  First bit (ns)   Energy (pJ)  Key weight
+                                                 (%)
+====  ===========  ===============  ===========  ==========
+1     0            285.31           35.85        48.4
+2     0            285.32           35.50        53.1
+====  ===========  ===============  ===========  ==========
+
+The sequencer on the low logic rail drives the analog blocks through a
+whole cycle: every bit is read right, and the first bit comes well within
+the 1 us of the wake_time row. The energy exceeds the 30 pJ of the energy
+row, which is judged at tt, 1.2 V and 27 C only. @MACRO_ENERGY@
 
 2.9 Failures at the crossings
 -----------------------------
@@ -294,9 +321,8 @@ array    ss_cold_bcs, ff_hot_wcs      flips 10.16% and 9.38% (means of seeds 1  
 
 The cells start a wake from whatever their storage nodes still hold. While
 the island is clamped, rstd is at ground and the diode loads are cut, so the
-storage nodes discharge only by leakage, and M1 and M2 do not erase a
-residue of more than a few millivolts (pufrise design failures, Section
-3.9). The remanence bench measures the off time after which a wake no longer
+storage nodes discharge only by leakage, and M1 and M2 do not erase what
+is left (pufrise design failures, Section 3.9). The remanence bench measures the off time after which a wake no longer
 repeats the previous key.
 
 3.1 Bench
@@ -444,7 +470,7 @@ sleep at six crossings                             3    30.9         12.4
 array at two crossings, seeds 1, 2                 2    10.2         5.3
 chips at six crossings, seeds 1, 2                 2    75.4         40.3
 make crossings, total of the five above                 126.7
-make crossings-macro, tt_hot_vddd_low, seeds 1, 2  2    @MACRO_CPU@  @MACRO_WALL@
+make crossings-macro, tt_hot_vddd_low, seeds 1, 2  2    79.0         39.8
 make remanence, seeds 1 and 2                      1    45.1         48.3
 make grid, seeds 1 to 8                            2    49.7         25.6
 cell at ss_cold and ff_hot, for comparison         1    4.9          5.2

@@ -39,7 +39,7 @@ def test_include_holds_its_devices(include):
 
 
 def test_decks_use_the_bias_include():
-    for name in ["macro.sp", "sleep.sp", "array.sp", "chips.sp", "header.sp"]:
+    for name in ["macro.sp", "sleep.sp", "array.sp", "chips.sp", "header.sp", "remanence.sp"]:
         text = (BENCH / name).read_text()
         assert ".include bias_source.spice" in text, name
         assert re.search(r"^xbias\s+ibias\s+vbias\s+vbref\s+bias_source\s*$", text, re.M), name
