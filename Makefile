@@ -15,15 +15,15 @@ CORNER   ?= tt
 JOBS     ?= 2
 
 # recorded runs, outside CI
-CROSSINGS  := signoff/crossings/pufrise_crossings.toml
-SUPPLY_TEMP := ss_cold_high,ff_hot_low
-PASSIVES   := ss_cold_bcs,ff_hot_wcs
-LOGIC_LOW  := ff_hot_vddd_low,ss_cold_vddd_low
-LOGIC_HIGH := ff_hot_vddd_high,ss_cold_vddd_high
+CROSSINGS     := signoff/crossings/pufrise_crossings.toml
+SUPPLY_TEMP   := ss_cold_high,ff_hot_low
+PASSIVES      := ss_cold_bcs,ff_hot_wcs
+LOGIC_LOW     := ff_hot_vddd_low,ss_cold_vddd_low
+LOGIC_HIGH    := ff_hot_vddd_high,ss_cold_vddd_high
 MACRO_CORNERS ?= $(LOGIC_LOW),$(LOGIC_HIGH)
-TIMED      = TIMEFORMAT="$@ $$bench: %R s wall, %U s user, %S s system"; time
+TIMED         =  TIMEFORMAT="$@ $$bench: %R s wall, %U s user, %S s system"; time
 # mean of every figure over the seeds of one run folder
-MEANS      = awk '{ sum[$$1] += $$3; count[$$1]++ } END { for (name in sum) printf "%-26s %10.4g\n", name, sum[name] / count[name] }'
+MEANS         =  awk '{ sum[$$1] += $$3; count[$$1]++ } END { for (name in sum) printf "%-26s %10.4g\n", name, sum[name] / count[name] }'
 
 # benches named by a sampled row of any configuration
 SAMPLED  := $(sort $(shell awk '/^\[/ { if (sampled && bench) print bench; sampled = bench = "" } \

@@ -12,8 +12,8 @@ long the whole array keeps its previous state between wakes, and sweep the
 flips over the full grid of supply and temperature.
 
 Every run is a ``signoff sim`` of the benches that CI runs. Each bench that
-holds the array (cell, array, chips, sleep, remanence and macro) simulates
-the extracted puf_cell, because puf_cell has a layout key in
+holds puf_cell (cell, array, chips, sleep, remanence and macro) simulates
+the extracted cell, because puf_cell has a layout key in
 signoff/pufrise.toml. The header, power-good, reset generator, column mux and
 latch are their schematics, and the sequencer and the bench logic are kit
 standard cells. No run in this document used ``--schematic``. Mismatch
@@ -30,7 +30,8 @@ Target                 Runs                                                 CPU 
 =====================  ===================================================  ==============
 make crossings         header, cell, sleep, array and chips at the          126.7
                        crossings (Section 2)
-make crossings-macro   whole macro at a crossing of vddd against vdda       79.0
+make crossings-macro   whole macro at the vddd crossings, run here at       79.0
+                       tt_hot_vddd_low only (Section 2.8)
 make remanence         remanence bench at ss_cold, seeds 1 and 2            45.1
                        (Section 3)
 make grid              array bench with grid = 1 at tt, seeds 1 to 8        49.7
@@ -381,7 +382,10 @@ Off time    Repeated (%)         Repeated (%)         Residue (mV)         Resid
 ==========  ===================  ===================  ===================  ===================
 
 The fresh responses have weights of 45.3% (seed 1) and 67.2% (seed 2) and a
-mean M2 difference of 31.0 and 43.6 mV.
+mean M2 difference of 31.0 and 43.6 mV. They equal bit for bit the cold_low
+pass of the array bench at ss_cold under the same seeds, whose M2
+differences they follow with a correlation of 0.999, so the forcing switches
+leave the draws and the decision of the cells unchanged.
 
 At ss_cold a wake gives a response independent of the previous one only
 when at least 10 ms have passed since the previous DOWN began. A wake as
