@@ -290,7 +290,12 @@ Seed  Read errors  First bit (ns)   Energy (pJ)  Key weight
 The sequencer on the low logic rail drives the analog blocks through a
 whole cycle: every bit is read right, and the first bit comes well within
 the 1 us of the wake_time row. The energy exceeds the 30 pJ of the energy
-row, which is judged at tt, 1.2 V and 27 C only. @MACRO_ENERGY@
+row, which is judged at tt, 1.2 V and 27 C only. To tell the crossing from the supply and
+temperature, the deck of seed 1 was run again by hand with vddd raised to
+1.32 V (``.param vddd=1.32`` in its run.sp, then ``ngspice -b run.sp``). With
+equal rails it read 35.31 pJ, no read error, the same key and the first bit
+at 285.19 ns, so the low logic rail adds 0.54 pJ and 0.12 ns, and the energy
+above 30 pJ comes from 1.32 V and 125 C at typical process.
 
 2.9 Failures at the crossings
 -----------------------------
@@ -298,7 +303,8 @@ row, which is judged at tt, 1.2 V and 27 C only. @MACRO_ENERGY@
 Every block kept working at every crossing: the header reached pg, every
 cell resolved and read right, no chip left a cell unresolved, and the
 rebuffered logic inputs took vddd 0.24 V above and below vdda. The misses
-and the one run without figures are listed below.
+and the one run without figures are listed below, with the energy of the
+macro run, whose row is not judged at this crossing.
 
 =======  ===========================  =============================================  ==========================================
 Bench    Crossing                     Seen                                           Cause
@@ -315,6 +321,8 @@ cell     all four                     evaluation charge 45.9 to 176.4 fC against
                                                                                      extracted cell reads up to 176.0 fC.
 array    ss_cold_bcs, ff_hot_wcs      flips 10.16% and 9.38% (means of seeds 1       As at the locked corners (pufrise design
                                       and 2) against 5%                              failures, Section 3.5).
+macro    tt_hot_vddd_low              energy 35.85 and 35.50 pJ against the 30 pJ    The supply of 1.32 V and 125 C. With equal
+                                      of the energy row, which is judged at tt only  rails seed 1 reads 35.31 pJ (Section 2.8).
 =======  ===========================  =============================================  ==========================================
 
 3 Remanence of the whole array
@@ -480,6 +488,8 @@ make grid, seeds 1 to 8                            2    49.7         25.6
 cell at ss_cold and ff_hot, for comparison         1    4.9          5.2
 array at ss_cold and ff_hot, for comparison        1    13.6         13.6
 sleep deck at ss_cold_bcs with reltol 1e-4         1    14.8         15.1
+macro deck of seed 1 at tt_hot_vddd_low, vddd       1    33.6         33.7
+at 1.32 V
 =================================================  ===  ===========  ============
 
 The five crossing benches were run one at a time with the commands that
