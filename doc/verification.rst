@@ -290,9 +290,10 @@ Seed  Read errors  First bit (ns)   Energy (pJ)  Key weight
 The sequencer on the low logic rail drives the analog blocks through a
 whole cycle: every bit is read right, and the first bit comes well within
 the 1 us of the wake_time row. The energy exceeds the 30 pJ of the energy
-row, which is judged at tt, 1.2 V and 27 C only. To tell the crossing from the supply and
-temperature, the deck of seed 1 was run again by hand with vddd raised to
-1.32 V (``.param vddd=1.32`` in its run.sp, then ``ngspice -b run.sp``). With
+row, which is judged at tt, 1.2 V and 27 C only. To tell the crossing from
+the supply and temperature, the deck of seed 1 was run again with vddd
+raised to 1.32 V (``.param vddd=1.32`` in its run.sp, then ``ngspice -b
+run.sp``). With
 equal rails it read 35.31 pJ, no read error, the same key and the first bit
 at 285.19 ns, so the low logic rail adds 0.54 pJ and 0.12 ns, and the energy
 above 30 pJ comes from 1.32 V and 125 C at typical process.
@@ -488,8 +489,7 @@ make grid, seeds 1 to 8                            2    49.7         25.6
 cell at ss_cold and ff_hot, for comparison         1    4.9          5.2
 array at ss_cold and ff_hot, for comparison        1    13.6         13.6
 sleep deck at ss_cold_bcs with reltol 1e-4         1    14.8         15.1
-macro deck of seed 1 at tt_hot_vddd_low, vddd       1    33.6         33.7
-at 1.32 V
+macro deck of seed 1, vddd at 1.32 V               1    33.6         33.7
 =================================================  ===  ===========  ============
 
 The five crossing benches were run one at a time with the commands that
