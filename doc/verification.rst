@@ -12,8 +12,8 @@ long the whole array keeps its previous state between wakes, and sweep the
 flips over the full grid of supply and temperature.
 
 Every run is a ``signoff sim`` of the benches that CI runs. Each bench that
-holds the array (cell, array, chips, sleep, remanence and macro) simulates
-the extracted puf_cell, because puf_cell has a layout key in
+holds puf_cell (cell, array, chips, sleep, remanence and macro) simulates
+the extracted cell, because puf_cell has a layout key in
 signoff/pufrise.toml. The header, power-good, reset generator, column mux and
 latch are their schematics, and the sequencer and the bench logic are kit
 standard cells. No run in this document used ``--schematic``. Mismatch
@@ -30,7 +30,8 @@ Target                 Runs                                                 CPU 
 =====================  ===================================================  ==============
 make crossings         header, cell, sleep, array and chips at the          126.7
                        crossings (Section 2)
-make crossings-macro   whole macro at a crossing of vddd against vdda       @MACRO_CPU@
+make crossings-macro   whole macro at the vddd crossings, run here at       79.0
+                       tt_hot_vddd_low only (Section 2.8)
 make remanence         remanence bench at ss_cold, seeds 1 and 2            45.1
                        (Section 3)
 make grid              array bench with grid = 1 at tt, seeds 1 to 8        49.7
@@ -47,7 +48,9 @@ Each target takes ``JOBS=N`` for the number of ngspice runs at once.
 
 The locked corners put slow transistors with cold, low supply and slow
 passives, and fast transistors with hot, high supply and fast passives. The
-crossings take each of those apart. They are the corners below, added by
+crossings take each of those apart. Slow and cold is taken at 1.32 V,
+because ss_cold already holds it at 1.08 V. The crossings are the corners
+below, added by
 signoff/crossings/pufrise_crossings.toml, which includes signoff/pufrise.toml.
 signoff lets a configuration add corners of its own beside the locked ones,
 but in signoff/pufrise.toml every row without a corner list of its own
@@ -93,11 +96,9 @@ bench's corners, and keeps its output in build/crossings/BENCH.txt::
 2.2 Rows at the crossings
 -------------------------
 
-The table below gives every row that these benches carry, judged by
-``signoff sim`` at the crossings of Section 2.1.
-
-Status is signoff's, against the specification's limit at every corner
-listed, and "not measured" where a run gave no value.
+The table below gives every row that these benches carry, as ``signoff
+sim`` judged it against the specification's limit at the crossings of
+Section 2.1. A row is "not measured" where a run gave no value.
 
 =============  ===============  ============================  ===================================  ============
 Row            Limit            Worst at the crossings        Where                                Status
@@ -150,7 +151,7 @@ The header works at every crossing. With vddd 0.24 V below vdda at ff and
 both, so the rebuffer on vdda takes the low logic level without a stall. At
 every vddd crossing pg moves by at most 0.13 ns from the corner that differs
 only in vddd (ff_hot, ss_cold, ff_hot_low or ss_cold_high, the first two
-from ``signoff sim signoff/pufrise.toml header --corner ss_cold,ff_hot``).
+from ``signoff sim signoff/pufrise.toml header`` at the locked corners).
 
 2.4 Cell
 --------
@@ -262,7 +263,40 @@ in vddd.
 2.8 Whole macro
 ---------------
 
-@MACRO_TEXT@
+The whole macro takes about 20 CPU minutes a run on an idle machine, so
+its vddd crossings stand as a case that has not been run. It is eight runs
+(four corners, seeds 1 and 2):
+
+::
+
+    make crossings-macro JOBS=3
+    # signoff sim signoff/crossings/pufrise_crossings.toml macro
+    #   --corner ff_hot_vddd_low,ss_cold_vddd_low,ff_hot_vddd_high,ss_cold_vddd_high
+    #   --samples 2 -j 3 --out build/crossings/macro
+
+One crossing was run at typical process, with vdda at 1.32 V, vddd at
+1.08 V and 125 C (``make crossings-macro MACRO_CORNERS=tt_hot_vddd_low
+JOBS=2``, extracted puf_cell, sequencer as kit cells). It gave the figures
+below.
+
+====  ===========  ===============  ===========  ==========
+Seed  Read errors  First bit (ns)   Energy (pJ)  Key weight
+                                                 (%)
+====  ===========  ===============  ===========  ==========
+1     0            285.31           35.85        48.4
+2     0            285.32           35.50        53.1
+====  ===========  ===============  ===========  ==========
+
+The sequencer on the low logic rail drives the analog blocks through a
+whole cycle: every bit is read right, and the first bit comes well within
+the 1 us of the wake_time row. The energy exceeds the 30 pJ of the energy
+row, which is judged at tt, 1.2 V and 27 C only. To tell the crossing from
+the supply and temperature, the deck of seed 1 was run again with vddd
+raised to 1.32 V (``.param vddd=1.32`` in its run.sp, then ``ngspice -b
+run.sp``). With
+equal rails it read 35.31 pJ, no read error, the same key and the first bit
+at 285.19 ns, so the low logic rail adds 0.54 pJ and 0.12 ns, and the energy
+above 30 pJ comes from 1.32 V and 125 C at typical process.
 
 2.9 Failures at the crossings
 -----------------------------
@@ -270,7 +304,8 @@ in vddd.
 Every block kept working at every crossing: the header reached pg, every
 cell resolved and read right, no chip left a cell unresolved, and the
 rebuffered logic inputs took vddd 0.24 V above and below vdda. The misses
-and the one run without figures are listed below.
+and the one run without figures are listed below, with the energy of the
+macro run, whose row is not judged at this crossing.
 
 =======  ===========================  =============================================  ==========================================
 Bench    Crossing                     Seen                                           Cause
@@ -287,6 +322,8 @@ cell     all four                     evaluation charge 45.9 to 176.4 fC against
                                                                                      extracted cell reads up to 176.0 fC.
 array    ss_cold_bcs, ff_hot_wcs      flips 10.16% and 9.38% (means of seeds 1       As at the locked corners (pufrise design
                                       and 2) against 5%                              failures, Section 3.5).
+macro    tt_hot_vddd_low              energy 35.85 and 35.50 pJ against the 30 pJ    The supply of 1.32 V and 125 C. With equal
+                                      of the energy row, which is judged at tt only  rails seed 1 reads 35.31 pJ (Section 2.8).
 =======  ===========================  =============================================  ==========================================
 
 3 Remanence of the whole array
@@ -294,9 +331,8 @@ array    ss_cold_bcs, ff_hot_wcs      flips 10.16% and 9.38% (means of seeds 1  
 
 The cells start a wake from whatever their storage nodes still hold. While
 the island is clamped, rstd is at ground and the diode loads are cut, so the
-storage nodes discharge only by leakage, and M1 and M2 do not erase a
-residue of more than a few millivolts (pufrise design failures, Section
-3.9). The remanence bench measures the off time after which a wake no longer
+storage nodes discharge only by leakage, and M1 and M2 do not erase what
+is left (pufrise design failures, Section 3.9). The remanence bench measures the off time after which a wake no longer
 repeats the previous key.
 
 3.1 Bench
@@ -355,7 +391,10 @@ Off time    Repeated (%)         Repeated (%)         Residue (mV)         Resid
 ==========  ===================  ===================  ===================  ===================
 
 The fresh responses have weights of 45.3% (seed 1) and 67.2% (seed 2) and a
-mean M2 difference of 31.0 and 43.6 mV.
+mean M2 difference of 31.0 and 43.6 mV. They equal bit for bit the cold_low
+pass of the array bench at ss_cold under the same seeds, whose M2
+differences they follow with a correlation of 0.999, so the forcing switches
+leave the draws and the decision of the cells unchanged.
 
 At ss_cold a wake gives a response independent of the previous one only
 when at least 10 ms have passed since the previous DOWN began. A wake as
@@ -444,12 +483,13 @@ sleep at six crossings                             3    30.9         12.4
 array at two crossings, seeds 1, 2                 2    10.2         5.3
 chips at six crossings, seeds 1, 2                 2    75.4         40.3
 make crossings, total of the five above                 126.7
-make crossings-macro, tt_hot_vddd_low, seeds 1, 2  2    @MACRO_CPU@  @MACRO_WALL@
+make crossings-macro, tt_hot_vddd_low, seeds 1, 2  2    79.0         39.8
 make remanence, seeds 1 and 2                      1    45.1         48.3
 make grid, seeds 1 to 8                            2    49.7         25.6
 cell at ss_cold and ff_hot, for comparison         1    4.9          5.2
 array at ss_cold and ff_hot, for comparison        1    13.6         13.6
 sleep deck at ss_cold_bcs with reltol 1e-4         1    14.8         15.1
+macro deck of seed 1, vddd at 1.32 V               1    33.6         33.7
 =================================================  ===  ===========  ============
 
 The five crossing benches were run one at a time with the commands that
