@@ -204,7 +204,9 @@ that is not built yet, which stands in ``signoff/pending``.
        keeps gear at reltol 1e-4, takes the wake at the first clock the
        sequencer allows, ends when busy falls after the cycle and saves only
        what it reads. The array and chips benches release rst 160 ns after
-       the header enable, as the sequencer does.
+       the header enable, as the sequencer does, and run at trtol 20, and
+       the array bench alters its supplies in place instead of parsing the
+       kit's models again for every pass (Section 4.9).
      - Open: a macro run still takes about 13,000 time points, so the
        macro bench alone is over its budget. ``.ci/run`` prints the wall and
        CPU time of ``make test``, and the README gives each bench's CPU
