@@ -360,6 +360,15 @@ with trtol 20 as well the run stopped with 'timestep too small' on the bias
 reference, so the array keeps reltol 1e-4. A run now takes about 2 CPU
 minutes on a loaded machine.
 
+4.10 Macro runs stopped by the time-out
+---------------------------------------
+
+In the whole run of 2026-12-24 on 8 cores the ten macro runs started eight
+at a time beside other simulations. The two at ff_hot finished after 57
+minutes of wall time, and those at tt, ss_cold and sf_cold were stopped by
+the bench's time-out of 60 minutes, so their rows gave no figure. The
+time-out is now 120 minutes. A run takes about 20 CPU minutes alone at tt.
+
 5 Layout
 ========
 
