@@ -98,46 +98,54 @@ standard cells.
 
 ## 5 Results
 
-The table below gives the figures of the whole sign-off run of 2026-12-23
-(`signoff run signoff/pufrise.toml` on a clean clone, report in
-build/signoff/pufrise/report.json). Those figures are from the schematic:
-hand-written transistor subcircuits, the sequencer as kit standard cells, and
-the kit's mismatch models with signoff's fixed seeds. puf_cell and puf_tile
-have since been drawn, and the configuration now simulates the extracted
-cell in every bench. The tile_extracted row and the cell figures marked
-extracted were measured with `signoff sim` after that. The other rows have
-not been run again on the extracted cell.
+The tables below give the figures of the benches on 2026-12-23 and 24, each
+from `signoff sim signoff/pufrise.toml BENCH` with the corners and seeds of
+its rows, which are the models, cells and seeds of the sign-off run. puf_cell
+is drawn, so every bench that holds the array simulates the extracted cell.
+The other analog blocks are hand-written transistor subcircuits, the
+sequencer is kit standard cells, and mismatch comes from the kit's models
+with signoff's fixed seeds. The whole sign-off run of 2026-12-24 stopped
+three macro runs at their time-out (pufrise design failures, Section 4.10),
+so the macro rows at ss_cold and sf_cold have no figure from the drawn cell
+yet.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | readout_typical | 0 errors | 0 | tt, seeds 1 and 2 | met |
-| readout | 0 errors | 0 | five corners, 2 seeds | met |
-| wake_time | at most 1000 ns | 300.4 ns | worst of five corners | met |
-| energy | at most 30 pJ | 15.0 pJ | tt, worst seed | met |
-| sleep_current | at most 200 nA | 175.7 nA | ff_hot | met |
-| flips | mean at most 5% | 10.2% | ss_cold, mean of 8 seeds (7.0% at ff_hot, the best corner) | missed |
-| uniqueness | 42 to 58% | 49.4 and 51.5% | tt, 2 seeds | met |
-| weight | 40 to 60% | 50.4% | tt, 2 seeds | met |
+| readout | 0 errors | 0 | tt and ff_hot, seeds 1 and 2 | met where run |
+| wake_time | at most 1000 ns | 285.2 ns | tt (285.1 ns at ff_hot) | met where run |
+| energy | at most 30 pJ | 24.9 pJ | tt, worst seed | met |
+| sleep_current | at most 200 nA | 175.7 nA | ff_hot (whole sign-off run of 2026-12-23, first cell) | met |
+| flips | mean at most 5% | 7.8% | ss_cold, mean of 8 seeds (6.5% at tt, 5.9% at ff_hot, 5.7% at sf_cold, 6.1% at fs_hot) | missed |
+| flips_stretch | mean at most 2% | 5.7% at best | sf_cold | stretch, printed |
+| uniqueness | 42 to 58% | 48.6 and 50.3% | tt, 2 seeds | met |
+| weight | 40 to 60% | 47.1 and 47.9% | tt, 2 seeds | met |
 | logic_reset | 0 unknown | 0 | directed test in Icarus | met |
 | tile_extracted | mean at most 10% | 1.6% | tt, mean of 8 seeds (0 to 6.25%), extracted tile against its schematic | met |
 | model_wake, model_bits, logic_bench, logic_checks, flow_route, flow_slack | | not built | | pending |
 
-The project adds rows of its own for the plan's budgets.
+The flips row was met on the schematic of the same cell with estimated
+wiring at tt, ss_cold and sf_cold (4.3, 3.2 and 3.7%), and is missed with
+the drawn cell (pufrise design failures, Section 5.6).
+
+The project adds rows of its own for the plan's budgets. pg_threshold and
+ramp_time come from the header bench in the whole sign-off run of
+2026-12-23, and the header has not changed since.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | pg_threshold | at least 90% of vdda | 99.85% | worst of five corners | met |
 | ramp_time | at most 300 ns | 37.7 ns | ss_cold | met |
-| island_droop | at most 10% | 6.5% | worst corner and seed | met |
-| eval_charge | at most 12.5 fC | 41.0 fC | ff_hot, 2 seeds (16.4 fC at ss_cold), from `signoff sim` of the cell bench; 54.2 fC at tt on the extracted cell | missed |
-| remanence | at most 1 mV | 0.23 mV | ss_cold on the schematic; 11.6 mV at tt on the extracted cell | missed |
+| island_droop | at most 10% | 8.1% | ff_hot, worst seed | met |
+| eval_charge | at most 12.5 fC | 46.5 to 164.7 fC | ss_cold to ff_hot, seeds 1 and 2 | missed |
+| remanence | at most 1 mV | 82.4 mV | tt (360.9 mV at ss_cold, 0.16 mV at ff_hot) | missed |
 | ibias_sleep | at most 50 mV | -0.17 mV | ff_hot | met |
 
-Every open item stands in `signoff/pending` with its reason, so the run ends
-SIGNOFF OPEN.
+Every open item stands in `signoff/pending` with its reason.
 
 The drawn tile has its own configuration, signoff/puf_tile.toml, which ends
-SIGNOFF PASS with the results below (`signoff run signoff/puf_tile.toml`).
+SIGNOFF PASS with the results below (`signoff run signoff/puf_tile.toml`,
+2026-12-24).
 
 | Check or row | Limit | Result | Where |
 |---|---|---|---|
@@ -145,7 +153,9 @@ SIGNOFF PASS with the results below (`signoff run signoff/puf_tile.toml`).
 | lvs | match | match | puf_cell and puf_tile |
 | tile_resolved | at most 0 cells | 0 | tt, ss_cold and ff_hot, 2 seeds each, extracted tile |
 
-The layout and its verification are described in doc/layout.rst.
+The layout and its verification are described in doc/layout.rst, and the
+runs made outside CI (crossings, remanence of the whole array, the full grid
+of supply and temperature) in doc/verification.rst.
 
 ## 6 Use
 
@@ -179,26 +189,28 @@ pytest. `.ci/run` installs what it can and runs `make test`.
 
 ## 8 Run time
 
-The benches took the times below, each measured with `signoff sim` at the
-corner shown while nothing else ran, and the whole sign-off run on 8 cores.
+The benches took the CPU times below on 2026-12-23 and 24, measured on an
+8-core machine that other simulations shared, so a run alone is faster.
 
-| Bench | Runs in CI | Minutes a run |
+| Bench | Runs in CI | CPU minutes a run |
 |---|---|---|
-| macro | 5 corners, 2 seeds | 24 at tt (measured with a 2.5 us stop, now 2.1 us), about 28 under a full run |
-| sleep | ff_hot | 2.7 |
-| array | 5 corners, 8 seeds | 1.5 at tt |
-| chips | tt, 2 seeds | 2.9 |
-| header | 5 corners | 0.03 |
-| cell | 5 corners | 0.1 |
-| reset | once | 0.05 |
-| tile | tt, 8 seeds | 1.5 CPU minutes for all 8 seeds (two power-ups each), 3.6 for the planted fault with its layout build |
-| powerup (puf_tile) | 3 corners, 2 seeds | 0.4 CPU minutes a corner |
+| macro | 5 corners, 2 seeds | about 20 alone at tt, 27 to 57 of wall time with eight at once |
+| array | 5 corners, 8 seeds | about 2 at tt (five power-ups) |
+| chips | tt, 2 seeds | about 6 |
+| cell | 5 corners, 2 seeds and a nominal run | about 1 |
+| sleep | ff_hot | about 5 |
+| header | 5 corners | under 0.1 |
+| reset | once | under 0.1 |
+| tile | tt, 8 seeds | about 2 for all 8 seeds, and as much again for the planted fault |
+| powerup (puf_tile) | 3 corners, 2 seeds | about 1.4 for all six runs |
 
-One whole `make test` took 41 minutes of wall time and 277 core-minutes,
-against the plan's aim of 30 minutes and 240 core-minutes for the main phase.
-The macro bench alone takes about 190 of those core-minutes against its budget of 70,
-because the whole macro is about 4000 transistors over 2.1 us at reltol 1e-4.
-With reltol 1e-3 it stopped at sf_cold (pufrise design failures, Section 4.1). The planted fault took 3 minutes.
+The whole run therefore takes about 200 CPU minutes for the macro, 80 for
+the array and about 50 for the rest, against the plan's 180 core-minutes
+(review finding R2-3, open). `.ci/run` prints the wall and CPU time of
+`make test`. The macro bench keeps gear at reltol 1e-4, because every looser
+setting stopped at some corner (pufrise design failures, Section 4.5), and
+the array keeps reltol 1e-4 because reltol 1e-3 changed its bits
+(Section 4.9).
 
 ## 9 Documents
 
