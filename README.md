@@ -115,7 +115,7 @@ yet.
 | readout | 0 errors | 0 | tt and ff_hot, seeds 1 and 2 | met where run |
 | wake_time | at most 1000 ns | 285.2 ns | tt (285.1 ns at ff_hot) | met where run |
 | energy | at most 30 pJ | 24.9 pJ | tt, worst seed | met |
-| sleep_current | at most 200 nA | 175.7 nA | ff_hot (whole sign-off run of 2026-12-23, first cell) | met |
+| sleep_current | at most 200 nA | 175.8 nA | ff_hot (whole sign-off run of 2026-12-24) | met |
 | flips | mean at most 5% | 7.8% | ss_cold, mean of 8 seeds (6.5% at tt, 5.9% at ff_hot, 5.7% at sf_cold, 6.1% at fs_hot) | missed |
 | flips_stretch | mean at most 2% | 5.7% at best | sf_cold | stretch, printed |
 | uniqueness | 42 to 58% | 48.6 and 50.3% | tt, 2 seeds | met |
@@ -139,7 +139,7 @@ ramp_time come from the header bench in the whole sign-off run of
 | island_droop | at most 10% | 8.1% | ff_hot, worst seed | met |
 | eval_charge | at most 12.5 fC | 46.5 to 164.7 fC | ss_cold to ff_hot, seeds 1 and 2 | missed |
 | remanence | at most 1 mV | 82.4 mV | tt (360.9 mV at ss_cold, 0.16 mV at ff_hot) | missed |
-| ibias_sleep | at most 50 mV | -0.17 mV | ff_hot | met |
+| ibias_sleep | at most 50 mV | -0.17 mV | ff_hot (whole sign-off run of 2026-12-24) | met |
 
 Every open item stands in `signoff/pending` with its reason.
 
