@@ -455,3 +455,22 @@ With the re-sized cell the schematic tile stopped at tt (seed 5) with
 carried its wire load. The gate is now driven through 10 kohm, nearer the
 starved driver of the header than 1 kohm, and a 50 fF gate load passed as
 well. The tile bench then reads 1.6% at tt (mean of 8 seeds).
+
+7 Logic and flow
+================
+
+7.1 Reset release seen as a clock-gating hold miss
+--------------------------------------------------
+
+The first run of the stock flow on the sequencer ended with a hold slack of
+-4.01 ns at the fast corner (``bash flow/run_flow.sh``, 2026-12-24, routed
+layout with extracted parasitics). The le enable latch was cleared by the
+synchronised reset, so synthesis folded reset_n into the latch gate, and the
+timer treated the reset release, which comes just after a rising edge, as a
+gate enable that changes while clk is high. Hold repair put 20 delay cells
+into the reset net and still missed by half a period. The latch is now open
+only while clk is low and is cleared through its data input, which state and
+count hold low in reset, and rst_n clears le at the output gate. rst_n
+already has no hold relation to clk. The same run then gave a worst hold
+slack of 0.124 ns and a worst setup slack of 4.889 ns, both at their corners'
+worst, with no routing violation.

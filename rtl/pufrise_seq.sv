@@ -177,13 +177,15 @@ module pufrise_seq #(
   // --------------------------------------------------------------------------
   // le is gated like a clock: the enable is held by a latch that is open only
   // while clk is low, so le is exactly the high phase of clk in a read clock.
+  // rst_n clears le at the gate and not through the latch, because a reset
+  // released on a rising edge would otherwise move the latch's gate while clk
+  // is high. The enable is low in reset, since state and count are.
   logic le_enable;
 
   always_latch
-    if (!reset_n)  le_enable = 1'b0;
-    else if (!clk) le_enable = select_on_next;
+    if (!clk) le_enable = select_on_next;
 
-  assign le = clk && le_enable;
+  assign le = clk && le_enable && rst_n;
 
   // --------------------------------------------------------------------------
   // Key pipeline
