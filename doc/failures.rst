@@ -318,6 +318,98 @@ devices after it. Any such change, like a re-sized cell, gives each seed a
 new response, so flips are only ever compared against an enrollment of the
 same netlist.
 
+4.8 The node named in a stop is the first free node of the deck
+----------------------------------------------------------------
+
+The stops were reported on xbias.bref, ibias, xhost.clk_b and clk. These are
+the fifth, sixth, eighth and ninth nodes of the deck, after vdda, vddd, vbias
+and vbref, which sources fix, and the message names the first node that
+failed the convergence test. A trapezoidal run at reltol 1e-3 with 5 ns steps
+(ss_cold, seed 2) stopped at 90.94 ns, 0.8 ns after a clock edge. It stopped
+there, with the same 221 time points, with rshunt 1e10 instead of 1e12, with
+gmin 1e-10, with KLU and with itl4 1000. With itl4 1000 each of the twelve
+shorter attempts used all 1000 iterations. So a shunt, a capacitor on the
+named node, another solver or more iterations would not have mended it. The
+failed step was 183 to 366 ps long and spanned the ripple through the
+sequencer's counter logic (count_next1, then the D inverters of x112 and
+x113, 0.9 to 1.0 ns after the edge). The configured gear run at reltol 1e-4
+crosses that ripple in 25 ps steps. The kit's PSP 103 Verilog-A has no
+$limit, so nothing bounds a Newton update, and the first attempt at the
+operating point already gives NaN on xbias.bref before gmin stepping
+converges (seen with ``set ngdebug``). No bench node, and no pin
+capacitance in the IP, was changed for the stops.
+
+4.9 Longer steps stopped at events between clock edges
+------------------------------------------------------
+
+Gear at reltol 1e-3 with 5 ns steps at most stopped twice. At tt, seed 1, it
+stopped at 30.7 ns, in the step after a 110 ps step, 0.6 ns after the clock
+edge that releases the reset synchroniser. At ss_cold, seed 2 (with itl4
+1000), it stopped at 277 ns, late in the island ramp and 7 ns after a clock
+edge, in the step after steps of 1.1 to 1.6 ns. With 1 ns steps the same
+settings ran at tt, ss_cold and sf_cold (seed 1) but stopped at sf_cold,
+seed 2 (Section 4.12). The 1 ns step saves nothing at the edges, where the
+truncation error sets the steps, but it bounds the step into events that no
+clock edge precedes, such as the end of the island ramp and the rstd fall.
+
+4.10 Looser truncation stopped after the first clock edges
+----------------------------------------------------------
+
+At ss_cold, seed 2, with 5 ns steps and itl4 1000, trapezoidal integration
+at reltol 1e-3 stopped at 90.9 ns and gear at reltol 1e-3 with trtol 20 at
+130.5 ns, both in the gate ripple after a clock edge. Trapezoidal at reltol
+1e-3 took 28% fewer time points than gear in Section 4.5, and trtol 20 would
+take about 30% fewer, but neither is safe here.
+
+4.11 Settings that bought nothing
+---------------------------------
+
+- Newton tolerance. reltol 1e-3 with trtol 2 and reltol 1e-4 with trtol 20
+  give the same truncation tolerance, and took the same 9623 time points at
+  sf_cold (seed 1), with 50251 and 53197 iterations. The time points, not
+  the iterations a step (4.0 to 4.8 a step tried in every run), set the run
+  time.
+- itl4. The stopped runs' counts show that ngspice gives every transient
+  step at least 100 iterations, whatever itl4 says. 300 let the tt run of
+  Section 4.9 past 30.7 ns, but only because that run took another path from
+  29.9 ns on, and 1000 did not help at ss_cold (Section 4.8).
+- newtrunc. The kit's ngspice is built with the predictor, so the option is
+  taken, but at reltol 1e-3 it took 1461 time points to 450 ns against 1459
+  without it (ss_cold, seed 2).
+- Gear of order 3 (maxord 3) at reltol 1e-4 had used more than 32 CPU
+  minutes at ss_cold (seed 2) when it was stopped, more than the 31.5 that
+  trtol 2 took for the whole run.
+- A smaller circuit, a shorter stop or an earlier wake. The cycle is 96
+  clocks, set by the sequencer. The wake at 185 ns keeps one clock of margin
+  after the earliest that the sequencer takes after reset, and the run stops
+  when busy falls after the power-down.
+
+4.12 The default trtol stopped at sf_cold
+-----------------------------------------
+
+Gear at reltol 1e-3 with the default trtol of 7 and 1 ns steps took 6367 to
+6532 time points and 35 to 38 thousand Newton iterations a run, against 13.6
+thousand and 71 thousand at reltol 1e-4, with the same figures: first_bit_ns
+285.22 and 285.24 against 285.23 and 285.24, and energy_pj 24.99 and 24.85
+against 24.91 and 24.84, at tt. It ran at tt, ss_cold and sf_cold with seed
+1, and at ss_cold with seed 2, but stopped at sf_cold, seed 2, at 1.612 us,
+1.6 ns after a rising clock edge of the read-out (on xbias.bref, Section
+4.8). The edges of the host clock take about 45 of the 66 time points of
+each clock period, chiefly in the gate ripple after the rising edge, so a
+run crosses some 190 ripples, and a setting must cross every one. At tt,
+seed 1, one of the 64 cells also resolved the other way than at reltol 1e-4,
+so the key of ``make key`` follows the solver in that cell.
+
+4.13 Macro bench at trtol 2
+---------------------------
+
+The macro bench now runs gear at reltol 1e-3 with trtol 2 and 1 ns steps at
+most, set by its own ``.option`` line, which is 2.9 times the configured
+truncation tolerance. It ran at sf_cold (seed 1) and ss_cold (seed 2) with
+9623 and 9923 time points and 50 and 52 thousand Newton iterations, about
+30% fewer than at reltol 1e-4, with the same figures (first_bit_ns 305.32
+and 305.44, energy_pj 19.09 at sf_cold against 19.11).
+
 5 Layout
 ========
 
