@@ -196,13 +196,17 @@ that is not built yet, which stands in ``signoff/pending``.
        reaches clk through a kit buffer pair. The stops turned out to be
        Newton failures at the rstd fall and at clock edges, named after the
        first device of the deck, and every looser setting tried stopped at
-       some corner (pufrise design failures, Section 4.5). The macro bench
-       keeps gear at reltol 1e-4, takes the wake at the first clock the
-       sequencer allows, ends when busy falls after the cycle and saves only
-       what it reads. The array and chips benches release rst 160 ns after
-       the header enable, as the sequencer does.
-     - Open: a macro run still takes about 13,000 time points, so the
-       macro bench alone is over its budget. ``.ci/run`` prints the wall and
+       some corner (pufrise design failures, Section 4.5). The node named
+       is only the first free node of the deck; the failed step spans a
+       gate ripple after a clock edge, and shunts, gmin, KLU and itl4 do
+       not change it (Sections 4.8 to 4.11). The macro bench runs gear at
+       reltol 1e-3 with trtol 2 (Section 4.13), takes the wake at the first
+       clock the sequencer allows, ends when busy falls after the cycle and
+       saves only what it reads. The array and chips benches release rst
+       160 ns after the header enable, as the sequencer does.
+     - Open: a macro run still takes about 9,700 time points and 50,000
+       Newton iterations (71,000 before), so the macro bench alone is over
+       its budget; the default trtol, which halves it, stopped at sf_cold. ``.ci/run`` prints the wall and
        CPU time of ``make test``, and the README gives each bench's CPU
        minutes.
    * - R2-4

@@ -181,7 +181,7 @@ corner shown while nothing else ran, and the whole sign-off run on 8 cores.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| macro | 5 corners, 2 seeds | 24 at tt (measured with a 2.5 us stop, now 2.1 us), about 28 under a full run |
+| macro | 5 corners, 2 seeds | about 14 at tt, scaled by iterations (about 9,700 time points and 50,000 Newton iterations at reltol 1e-3 and trtol 2, against 13,600 and 71,000 at reltol 1e-4, which took 20); 27 to 32 measured while other work loaded the machine |
 | sleep | ff_hot | 2.7 |
 | array | 5 corners, 8 seeds | 1.5 at tt |
 | chips | tt, 2 seeds | 2.9 |
@@ -193,9 +193,11 @@ corner shown while nothing else ran, and the whole sign-off run on 8 cores.
 
 One whole `make test` took 41 minutes of wall time and 277 core-minutes,
 against the plan's aim of 30 minutes and 240 core-minutes for the main phase.
-The macro bench alone takes about 190 of those core-minutes against its budget of 70,
+The macro bench alone took about 190 of those core-minutes against its budget of 70 then,
 because the whole macro is about 4000 transistors over 2.1 us at reltol 1e-4.
-With reltol 1e-3 it stopped at sf_cold (pufrise design failures, Section 4.1). The planted fault took 3 minutes.
+At reltol 1e-3 with trtol 2 it takes about 30% fewer time points and iterations
+(pufrise design failures, Section 4.13), still over the plan's 60 core-minutes for the ten macro runs.
+The default trtol of 7 halves the run but stopped at sf_cold (Section 4.12). The planted fault took 3 minutes.
 
 ## 9 Documents
 
