@@ -405,14 +405,14 @@ so the key of ``make key`` follows the solver in that cell.
 
 The macro bench now runs gear at reltol 1e-3 with trtol 2 and 1 ns steps at
 most, set by its own ``.option`` line, which is 2.9 times the configured
-truncation tolerance. It ran at every corner and seed tried, sf_cold seed 2
-included, with 9623 to 9923 time points and 49.6 to 51.9 thousand Newton
+truncation tolerance. It ran at every corner and seed tried (tt, ss_cold
+and sf_cold with seeds 1 and 2, ff_hot and fs_hot with seed 1), sf_cold
+seed 2 included, with 9042 to 9923 time points and 45 to 52 thousand Newton
 iterations, 30% fewer than at reltol 1e-4, with the same figures: at tt,
-seed 1, first_bit_ns 285.234 against 285.233, energy_pj 24.90 against 24.91
-and the same key in every cell. That is about 14 CPU minutes a run on an
-idle machine, against 20 at reltol 1e-4 and the plan's 6, so the bench
-stays over its budget. The runs so far: tt seed 1, ss_cold and sf_cold seeds
-1 and 2.
+first_bit_ns 285.234 and 285.239 against 285.233 and 285.239, energy_pj
+24.90 and 24.83 against 24.91 and 24.84, and the same key in every cell.
+That is about 14 CPU minutes a run on an idle machine, against 20 at
+reltol 1e-4 and the plan's 6, so the bench stays over its budget.
 
 5 Layout
 ========
