@@ -181,7 +181,7 @@ corner shown while nothing else ran, and the whole sign-off run on 8 cores.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| macro | 5 corners, 2 seeds | about 14 at tt, scaled by iterations (about 9,700 time points and 50,000 Newton iterations at reltol 1e-3 and trtol 2, against 13,600 and 71,000 at reltol 1e-4, which took 20); 27 to 32 measured while other work loaded the machine |
+| macro | 5 corners, 2 seeds | about 14 at tt, scaled by iterations (about 9,700 time points and 50,000 Newton iterations at reltol 1e-3 and trtol 2, against 13,600 and 71,000 at reltol 1e-4, which took 20); 20 to 32 measured while other work loaded the machine |
 | sleep | ff_hot | 2.7 |
 | array | 5 corners, 8 seeds | 1.5 at tt |
 | chips | tt, 2 seeds | 2.9 |
