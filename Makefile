@@ -31,7 +31,7 @@ SAMPLED  := $(sort $(shell awk '/^\[/ { if (sampled && bench) print bench; sampl
               $$1 == "samples" { sampled = 1 } \
               END { if (sampled && bench) print bench }' signoff/*.toml))
 
-.PHONY: all help synth layout pictures key sim sensitivity crossings crossings-macro remanence grid test pytest logic signoff clean
+.PHONY: all help synth layout pictures key sim sensitivity crossings crossings-macro remanence grid test pytest logic flow signoff clean
 
 all: synth layout
 
@@ -46,7 +46,8 @@ help:
 	@echo "make grid JOBS=3               flips over the 3 by 3 supply and temperature grid, tt, seeds 1 to 8"
 	@echo "make test                      pytest, the directed sequencer test and every signoff run"
 	@echo "make pytest                    Python tests only"
-	@echo "make logic                     directed sequencer test in Icarus"
+	@echo "make logic                     directed sequencer test and the bench around the model, in Icarus"
+	@echo "make flow                      stock OpenROAD flow on the sequencer, in build/flow"
 	@echo "make signoff                   signoff run on every configuration in signoff/"
 	@echo "make clean                     remove build/"
 	@echo "benches with sampled rows: $(SAMPLED)"
@@ -156,6 +157,10 @@ pytest:
 
 logic:
 	bash tests/logic/run_logic.sh
+	bash tests/logic/run_bench.sh
+
+flow:
+	bash flow/run_flow.sh
 
 signoff: $(SYNTH) $(LAYOUT)
 	@for config in $(CONFIGS); do \

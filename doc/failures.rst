@@ -560,12 +560,13 @@ well. The tile bench then reads 1.6% at tt (mean of 8 seeds).
 The first run of the stock flow on the sequencer ended with a hold slack of
 -4.01 ns at the fast corner (``bash flow/run_flow.sh``, 2026-12-24, routed
 layout with extracted parasitics). The le enable latch was cleared by the
-synchronised reset, so synthesis folded reset_n into the latch gate, and the
-timer treated the reset release, which comes just after a rising edge, as a
-gate enable that changes while clk is high. Hold repair put 20 delay cells
-into the reset net and still missed by half a period. The latch is now open
-only while clk is low and is cleared through its data input, which state and
-count hold low in reset, and rst_n clears le at the output gate. rst_n
-already has no hold relation to clk. The same run then gave a worst hold
-slack of 0.124 ns and a worst setup slack of 4.889 ns, both at their corners'
-worst, with no routing violation.
+synchronised reset, so synthesis folded reset_n into the latch gate. The
+timer then took the reset release, which comes just after a rising edge, for
+a gate enable that changes while clk is high and must wait for the falling
+edge. Hold repair filled the reset net with delay cells and still missed.
+The latch is now open only while clk is low and is cleared through its data
+input, which state and count hold low in reset, and rst_n clears le at the
+output gate, where it has no hold relation to clk. The next run gave a worst
+hold slack of 0.124 ns (fast corner) and a worst setup slack of 4.889 ns
+(slow corner) with no routing violation, and the directed sequencer test
+still passes.

@@ -3,6 +3,7 @@
 # make_cases.py   Writes the response dumps used by the tests
 # ============================================================================
 
+import random
 from pathlib import Path
 
 HERE = Path(__file__).parent
@@ -90,6 +91,20 @@ def powerup_known():
     return ["pass powerup", "vdd 1.2", numbers("m2", m2), numbers("final", final), "end 1"]
 
 
+def logic_offsets():
+    """Input-referred offsets in volts for the sequencer bench, cell k on line k."""
+    draw = random.Random(64)
+    offsets = [draw.gauss(0.0, 0.004) for _ in range(64)]
+    # cells 9, 30 and 47 sit within the model's noise, so the key must follow
+    # the decisions and not the signs
+    for index, value in ((9, 2e-5), (30, -1e-5), (47, 5e-5)):
+        offsets[index] = value
+    bits = [int(value > 0) for value in offsets]
+    transposed = [bits[8 * (index % 8) + index // 8] for index in range(64)]
+    assert 24 <= sum(bits) <= 40 and bits != transposed and bits != bits[::-1]
+    return [f"{value:.6e}" for value in offsets]
+
+
 def main():
     cases = {"array_known.dump": array_known(), "chips_known.dump": chips_known(), "macro_known.dump": macro_known(),
              "powerup_known.dump": powerup_known(), "array_grid.dump": array_grid(), "remanence_known.dump": remanence_known()}
@@ -100,6 +115,8 @@ def main():
     cases["array_bad_count.dump"] = good[:-1] + ["end 4"]
     for name, lines in cases.items():
         (HERE / name).write_text(HEADER + "\n".join(lines) + "\n")
+    # The model reads numbers only, so this file has no header line.
+    (HERE / "logic_offsets.txt").write_text("\n".join(logic_offsets()) + "\n")
 
 
 if __name__ == "__main__":
