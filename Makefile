@@ -157,7 +157,10 @@ pytest:
 
 logic:
 	bash tests/logic/run_logic.sh
-	bash tests/logic/run_bench.sh
+	@mkdir -p build/logic
+	bash tests/logic/run_bench.sh > build/logic/bench.txt || { cat build/logic/bench.txt; exit 1; }
+	@cat build/logic/bench.txt
+	@grep -qx "failures = 0" build/logic/bench.txt
 
 flow:
 	bash flow/run_flow.sh
