@@ -25,6 +25,5 @@ export FASTROUTE_TCL      = $(FLOW_ROOT)/flow/fastroute.tcl
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
-# Decap cells are left out of the fill, because the platform's list breaks
-# the routing rules beside them.
+# fill without decap cells
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

@@ -27,7 +27,7 @@ set_load 0.01 [all_outputs]
 set asynchronous_inputs [get_ports {rst_n wake pg}]
 set_input_delay -max 4.0 -clock clk $asynchronous_inputs
 set_input_delay -min 0.0 -clock clk $asynchronous_inputs
-# Asynchronous inputs: no hold relation to clk
+# asynchronous inputs, no hold relation to clk
 set_false_path -hold -from $asynchronous_inputs
 
 # dout settles while le is high and holds from the falling edge. It moves
