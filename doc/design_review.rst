@@ -48,8 +48,10 @@ that is not built yet, which stands in ``signoff/pending``.
        of clk and closes on the falling edge, dout is sampled on the next
        rising edge, READ lasts 66 clocks and rst stays low until key 63 is
        out.
-     - Covered now: read_errors of the macro bench; the directed sequencer
-       test checks each key bit against its cell with a lagging read bit line.
+     - Covered now: read_errors of the macro bench. The directed sequencer
+       test checks each key bit against its cell with a lagging read bit
+       line, and the logic bench checks it against the real-number model's
+       cell through the model's read path.
    * - DR-3
      - rst_n pulsed during READ at ss_cold sends the sequencer to SLEEP with
        the island still charged. A wake right after finds pg already high and
@@ -58,7 +60,8 @@ that is not built yet, which stands in ``signoff/pending``.
      - rst_n forces the SLEEP levels but enters DOWN, holding busy for the
        8-clock discharge, and RAMP accepts pg only after seeing it low.
      - Covered now: the directed sequencer test (one-clock rst_n pulse in
-       READ, then a wake).
+       READ, then a wake) and the logic bench around the real-number model
+       (the same pulse, then a wake that must ramp and read every bit).
    * - DR-4
      - The plan's CPU budget added up to more than its total, and a planted
        fault on an 8-seed bench alone took about 25 minutes.
@@ -126,8 +129,9 @@ that is not built yet, which stands in ``signoff/pending``.
      - low
      - A minimum wake width of 2 clocks, and wake must be seen low after
        reset before an edge counts.
-     - Covered now: the directed sequencer test (short pulses at four clock
-       phases, wake held across reset).
+     - Covered now: the directed sequencer test and the logic bench around
+       the real-number model (short pulses at four clock phases, wake held
+       across reset).
    * - DR-11
      - Mismatch draws follow netlist order, so an extracted tile in the
        extractor's order would be compared with its schematic under other
