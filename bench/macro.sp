@@ -8,16 +8,10 @@ whole macro, one wake, evaluate, read-out and power-down cycle
 .include host_logic.spice
 
 * solver
-* Gear integration as configured, at reltol 1e-3 with trtol 2 and 1 ns steps
-* at most. The truncation tolerance scales with reltol times trtol, so this
-* is 2.9 times the configured one (reltol 1e-4, trtol 7), and a run takes
-* about 30% fewer time points and Newton iterations with the same figures.
-* The default trtol of 7 at reltol 1e-3 halves the run but stopped at sf_cold
-* (seed 2), and 5 ns steps, trapezoidal integration or trtol 20 stopped
-* sooner: Newton failed in a step that spanned a gate ripple after a clock
-* edge, and no shorter step recovered (pufrise design failures, Sections 4.5
-* and 4.11 to 4.15).
-.option reltol=1e-3 trtol=2
+* The bench keeps the configured gear integration at reltol 1e-4 and 1 ns
+* steps at most. Every looser setting tried stopped at some corner, trtol 2
+* at reltol 1e-3 as well once the sequencer was synthesised again (pufrise
+* design failures, Sections 4.5, 4.11 to 4.17).
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and host

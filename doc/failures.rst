@@ -464,6 +464,19 @@ first_bit_ns 285.234 and 285.239 against 285.233 and 285.239, energy_pj
 That is about 14 CPU minutes a run on an idle machine, against 20 at
 reltol 1e-4 and the plan's 6, so the bench stays over its budget.
 
+4.17 trtol 2 stopped once the sequencer was synthesised again
+-------------------------------------------------------------
+
+The le enable latch of the sequencer was changed for a hold miss in the
+stock flow (Section 7.1), which gives a new gate netlist. With it the macro
+bench at reltol 1e-3 and trtol 2 ran at sf_cold (seeds 1 and 2) and at
+ss_cold (seed 2), but stopped at ss_cold, seed 1, with 'timestep too small'
+at 1.807 us on xhost.clk_b, in the gate ripple after a rising clock edge of
+the read-out (``signoff sim signoff/pufrise.toml macro --corner
+ss_cold,sf_cold --samples 2``, 2026-12-24). The setting depended on the
+exact ripple of one netlist, so the bench is back at the configured gear
+integration at reltol 1e-4, and the run time of Section 4.16 is given up.
+
 5 Layout
 ========
 

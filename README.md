@@ -122,7 +122,11 @@ yet.
 | weight | 40 to 60% | 47.1 and 47.9% | tt, 2 seeds | met |
 | logic_reset | 0 unknown | 0 | directed test in Icarus | met |
 | tile_extracted | mean at most 10% | 1.6% | tt, mean of 8 seeds (0 to 6.25%), extracted tile against its schematic | met |
-| model_wake, model_bits, logic_bench, logic_checks, flow_route, flow_slack | | not built | | pending |
+| logic_bench | 0 failures | 0 | sequencer RTL around the real-number model in Icarus | met |
+| logic_checks | at least 64 | 1167 | same run | met |
+| flow_route | 0 violations | 0 | stock OpenROAD flow on the sequencer | met |
+| flow_slack | at least 0 ns | 0.124 ns | hold at the fast corner (setup 4.889 ns at slow), routed with extracted parasitics, 5% derate | met |
+| model_wake, model_bits | | not built | | pending |
 
 The flips row was met on the schematic of the same cell with estimated
 wiring at tt, ss_cold and sf_cold (4.3, 3.2 and 3.7%), and is missed with
@@ -165,6 +169,7 @@ Two commands cover the work:
 make layout  # draw puf_cell and puf_tile into build/layout with Magic
 make key     # synthesise the sequencer, run one wake cycle of the whole macro at tt, print the key, wake time and energy
 make test    # pytest, the directed sequencer test, and signoff run on every configuration in signoff/
+make flow    # stock OpenROAD flow on the sequencer at the slow and fast corners, in build/flow
 ```
 
 `make key` runs the macro bench at tt with two mismatch seeds and prints the
@@ -184,7 +189,8 @@ failing item stands in `signoff/pending` with its reason, and the macro is not
 signed off while any does.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Magic with the kit's
-device generators, KLayout, Yosys, Icarus Verilog, Python 3 with numpy and
+device generators, KLayout, Yosys, Icarus Verilog, OpenROAD with the stock
+OpenROAD flow scripts (ORFS) and the kit's platform, Python 3 with numpy and
 pytest. `.ci/run` installs what it can and runs `make test`.
 
 ## 8 Run time
