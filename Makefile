@@ -15,6 +15,12 @@ CORNER   ?= tt
 JOBS     ?= 2
 
 # recorded runs, outside CI
+EXP           ?= build/exp
+WAVE          := build/wake
+WAVE_RUN      := $(WAVE)/run/spec/macro/tt_sample_1
+WAVE_NODES    := wake clk xdut.hdr_en xdut.xana.xhdr.hgate xdut.xana.vddi xdut.pg xdut.rst \
+                 xdut.xana.rst_cell xdut.xana.rstd xdut.xana.xarr.xc0_0.q xdut.xana.xarr.xc0_0.qb \
+                 key key_valid
 CROSSINGS     := signoff/crossings/pufrise_crossings.toml
 SUPPLY_TEMP   := ss_cold_high,ff_hot_low
 PASSIVES      := ss_cold_bcs,ff_hot_wcs
@@ -31,7 +37,7 @@ SAMPLED  := $(sort $(shell awk '/^\[/ { if (sampled && bench) print bench; sampl
               $$1 == "samples" { sampled = 1 } \
               END { if (sampled && bench) print bench }' signoff/*.toml))
 
-.PHONY: all help synth layout pictures key sim sensitivity crossings crossings-macro remanence grid test pytest logic signoff clean
+.PHONY: all help synth layout pictures key sim sensitivity crossings crossings-macro remanence grid wake-wave plots test pytest logic signoff clean
 
 all: synth layout
 
@@ -44,6 +50,8 @@ help:
 	@echo "make crossings-macro JOBS=3    whole macro with vddd 0.24 V below and above vdda (MACRO_CORNERS=...)"
 	@echo "make remanence JOBS=3          second wake of the array after each off time, ss_cold, seeds 1 and 2"
 	@echo "make grid JOBS=3               flips over the 3 by 3 supply and temperature grid, tt, seeds 1 to 8"
+	@echo "make wake-wave                 whole macro at tt with the wake nodes saved, table in build/wake"
+	@echo "make plots                     datasheet plots in doc/ from the recorded runs and build/wake"
 	@echo "make test                      pytest, the directed sequencer test and every signoff run"
 	@echo "make pytest                    Python tests only"
 	@echo "make logic                     directed sequencer test in Icarus"
@@ -144,6 +152,34 @@ grid: $(LAYOUT)
 	! grep -q "not measured" build/grid.txt
 	@echo "== means over the seeds"
 	@cat build/grid/spec/array/*/post.log | $(MEANS) | sort
+
+# ----------------------------------------------------------------------------
+# Datasheet waveform and plots
+# ----------------------------------------------------------------------------
+# The wake run is a copy of the macro deck in build/wake with the wake nodes
+# saved and written out, under a copy of the configuration that points the
+# macro bench at it. signoff sim takes at least two samples, so seed 2 runs
+# as well and only seed 1 is tabled.
+
+wake-wave: $(SYNTH) $(LAYOUT)
+	rm -rf $(WAVE) && mkdir -p $(WAVE)
+	sed -e 's|^\.include \.\./ip/|.include ../../ip/|' \
+	    -e 's|^\.include \([a-z_]*\.spice\)|.include ../../bench/\1|' \
+	    -e '/^save key key_valid/a save $(WAVE_NODES)' \
+	    -e '/^tran 50p/a set wr_singlescale\nset wr_vecnames\nwrdata wake_wave.raw $(foreach node,$(WAVE_NODES),v($(node)))' \
+	    bench/macro.sp > $(WAVE)/macro.sp
+	test $$(grep -c '^save $(firstword $(WAVE_NODES))\|^wrdata\|^\.include \.\./\.\./' $(WAVE)/macro.sp) -eq 5
+	sed -e 's|"bench/macro.sp"|"$(WAVE)/macro.sp"|' signoff/pufrise.toml > $(WAVE)/pufrise.toml
+	grep -q '"$(WAVE)/macro.sp"' $(WAVE)/pufrise.toml
+	@bench=macro; { $(TIMED) $(SIGNOFF) sim $(WAVE)/pufrise.toml macro --corner tt --samples 2 -j 1 --out $(WAVE)/run; } \
+	  > $(WAVE)/run.txt 2>&1 || { tail -20 $(WAVE)/run.txt; exit 1; }
+	@grep -E "^row |wall" $(WAVE)/run.txt
+	@! grep -q "not measured" $(WAVE)/run.txt
+	@$(PYTHON) -m pufrise.wave $(WAVE_RUN) $(WAVE)/wake_wave.txt > $(WAVE)/events.txt; status=$$?; cat $(WAVE)/events.txt; exit $$status
+
+plots:
+	$(PYTHON) doc/plots.py --wave $(WAVE)/wake_wave.txt --array $(EXP)/array_tt/spec $(EXP)/array_all/spec \
+	  --chips $(EXP)/chips_tt --out doc
 
 # ----------------------------------------------------------------------------
 # Tests
