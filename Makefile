@@ -18,7 +18,7 @@ JOBS     ?= 2
 EXP           ?= build/exp
 WAVE          := build/wake
 WAVE_RUN      := $(WAVE)/run/spec/macro/tt_sample_1
-WAVE_NODES    := wake clk xdut.hdr_en xdut.xana.xhdr.hgate xdut.xana.vddi xdut.pg xdut.rst \
+WAVE_NODES    := wake xdut.hdr_en xdut.xana.xhdr.hgate xdut.xana.vddi xdut.pg xdut.rst \
                  xdut.xana.rst_cell xdut.xana.rstd xdut.xana.xarr.xc0_0.q xdut.xana.xarr.xc0_0.qb \
                  key key_valid
 CROSSINGS     := signoff/crossings/pufrise_crossings.toml

@@ -103,37 +103,67 @@ def chip_distances(run):
 # Plots
 # ----------------------------------------------------------------------------
 
-def plot_wake(table, supplies, out):
-    found = wave.events(table, supplies)
-    start = found["wake"]
-    time = (table["time"] - start) * 1e9
-    stop = (found["key_valid"] - start) * 1e9 + 6 * 20
-    shown = (time >= -20) & (time <= stop)
-    groups = [
-        ("request", [("wake", "wake"), ("hdr_en", "hdr_en")]),
-        ("island", [("vddi", "vddi"), ("pg", "pg"), ("hgate", "header gate")]),
-        ("reset", [("rst", "rst"), ("rst_cell", "rst (cells)"), ("rstd", "rstd")]),
-        ("cell (0, 0)", [("q", "q"), ("qb", "qb")]),
-        ("read-out", [("key_valid", "key_valid"), ("key", "key")]),
-    ]
-    figure, axes = plt.subplots(len(groups), 1, sharex=True, figsize=(7.5, 6.5))
+def plot_signals(axes, time, table, groups, supplies):
     for axis, (title, signals) in zip(axes, groups):
-        for name, label in signals:
-            axis.plot(time[shown], table[name][shown], linewidth=1.0, label=label)
+        for name, label, style in signals:
+            axis.plot(time, table[name], label=label, **style)
         axis.set_ylabel(f"{title} (V)", fontsize=8)
         axis.set_ylim(-0.1, 1.1 * max(supplies.values()))
         axis.legend(loc="center right", fontsize=7, frameon=False)
         axis.tick_params(labelsize=8)
         axis.grid(alpha=0.3)
-    for name in ("pg", "rstd", "key_valid"):
+
+
+def mark(axes, times, labels):
+    for when, label in zip(times, labels):
         for axis in axes:
-            axis.axvline((found[name] - start) * 1e9, color="grey", linewidth=0.6, linestyle=":")
+            axis.axvline(when, color="grey", linewidth=0.6, linestyle=":")
+        axes[0].annotate(label, (when, 1.0), xycoords=("data", "axes fraction"), xytext=(2, 2),
+                         textcoords="offset points", fontsize=7, color="grey")
+
+
+THIN = {"linewidth": 1.0}
+WIDE = {"linewidth": 3.0, "alpha": 0.35}
+
+
+def plot_wake(table, supplies, out, zoom):
+    found = wave.events(table, supplies)
+    start = found["wake"]
+    time = (table["time"] - start) * 1e9
+    after = {name: (when - start) * 1e9 for name, when in found.items()}
+
+    # whole wake, up to the sixth key bit
+    stop = after["key_valid"] + 6 * 20
+    groups = [
+        ("request", [("wake", "wake", THIN), ("hdr_en", "hdr_en", THIN)]),
+        ("island", [("vddi", "vddi", THIN), ("pg", "pg", THIN), ("hgate", "header gate", THIN)]),
+        ("reset", [("rst", "rst", THIN), ("rst_cell", "rst (cells)", THIN), ("rstd", "rstd", THIN)]),
+        ("cell (0, 0)", [("q", "q", THIN), ("qb", "qb", THIN)]),
+        ("read-out", [("key_valid", "key_valid", WIDE), ("key", "key", THIN)]),
+    ]
+    figure, axes = plt.subplots(len(groups), 1, sharex=True, figsize=(7.5, 6.5))
+    plot_signals(axes, time, table, groups, supplies)
+    mark(axes, [after["pg"], after["rstd"], after["key_valid"]], ["pg", "rstd", "first bit"])
     axes[-1].set_xlabel("time after the wake request (ns)", fontsize=8)
     axes[-1].set_xlim(-20, stop)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
-    return {name: (when - start) * 1e9 for name, when in found.items()}
+
+    # evaluation, M2 and M3
+    groups = [
+        ("reset", [("rst_cell", "rst (cells)", THIN), ("rstd", "rstd", THIN)]),
+        ("cell (0, 0)", [("q", "q", THIN), ("qb", "qb", THIN), ("vddi", "vddi", THIN)]),
+    ]
+    figure, axes = plt.subplots(len(groups), 1, sharex=True, figsize=(7.5, 3.2))
+    plot_signals(axes, time, table, groups, supplies)
+    mark(axes, [after["rst_cell"], after["rstd"]], ["M2", "M3"])
+    axes[-1].set_xlabel("time after the wake request (ns)", fontsize=8)
+    axes[-1].set_xlim(after["rst_cell"] - 10, after["rstd"] + 30)
+    figure.tight_layout()
+    figure.savefig(zoom, dpi=DPI)
+    plt.close(figure)
+    return after
 
 
 def plot_flips(found, out):
@@ -186,7 +216,7 @@ def main(argv=None):
     out = Path(arguments.out)
     try:
         table, supplies = wave.read_table(arguments.wave)
-        times = plot_wake(table, supplies, out / "wake.png")
+        times = plot_wake(table, supplies, out / "wake.png", out / "wake_eval.png")
         found = flips(arguments.array)
         plot_flips(found, out / "flips.png")
         distances = chip_distances(arguments.chips)
@@ -204,7 +234,7 @@ def main(argv=None):
     print("inter-chip distance of 28 pairs, %")
     for seed, pairs in distances.items():
         print(f"  seed {seed}  mean {np.mean(pairs):.3f}  least {min(pairs):.2f}  greatest {max(pairs):.2f}")
-    for name in ("wake.png", "flips.png", "chips_distance.png"):
+    for name in ("wake.png", "wake_eval.png", "flips.png", "chips_distance.png"):
         size = (out / name).stat().st_size
         print(f"{out / name}: {size / 1000:.0f} kB")
         if size > 100_000:

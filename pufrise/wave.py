@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 # Each signal is judged at half of its own rail.
-LOGIC = ("wake", "clk", "hdr_en", "rst", "key", "key_valid")
+LOGIC = ("wake", "hdr_en", "rst", "key", "key_valid")
 ANALOG = ("hgate", "vddi", "pg", "rst_cell", "rstd", "q", "qb")
 VECTOR = re.compile(r"v\((?:[a-z0-9_]+\.)*([a-z0-9_]+)\)")
 PARAMETER = re.compile(r"(?im)^\.param\s+(vddd?)\s*=\s*([0-9.eE+-]+)\s*$")
@@ -202,6 +202,11 @@ def main(argv=None):
     try:
         supplies = supplies_of(folder / "run.sp")
         names, values = read_raw(folder / "wake_wave.raw")
+        if missing := [name for name in LOGIC + ANALOG if name not in names]:
+            raise WaveError(f"the run saved no {', '.join(missing)}")
+        # Only the tabled signals set the compression, so the clock adds no points.
+        columns = [0] + [names.index(name) for name in LOGIC + ANALOG]
+        names, values = [names[column] for column in columns], values[:, columns]
         kept = values[compress(values, supplies["vdd"])]
         write_table(out, names, kept, supplies["vdd"], supplies["vddd"])
         table, supplies = read_table(out)

@@ -22,7 +22,6 @@ def sequence():
     high = 1.2
     table = {"time": time}
     table["wake"] = ramp(time, 100 * NS, 2 * NS)
-    table["clk"] = np.zeros_like(time)
     table["hdr_en"] = ramp(time, 160 * NS, 2 * NS) - ramp(time, 700 * NS, 2 * NS)
     table["hgate"] = high - table["hdr_en"]
     table["vddi"] = ramp(time, 162 * NS, 40 * NS) - ramp(time, 702 * NS, 20 * NS)
