@@ -173,7 +173,13 @@ doc/puf_tile.png with KLayout. `make help` lists every target, and one bench
 runs at one corner with `make sim BENCH=array CORNER=ss_cold`, which takes two
 mismatch seeds where a row on the bench is sampled. `make crossings`,
 `make crossings-macro`, `make remanence` and `make grid` make the runs that
-doc/verification.rst records. They are not run in CI.
+doc/verification.rst records. They are not run in CI. `make wake-wave` runs
+the macro deck at tt with the wake nodes saved (about 20 CPU minutes a seed,
+seeds 1 and 2) and tables seed 1 in build/wake, and `make plots` draws the
+datasheet's plots in doc/ from that table and from the array and chips runs
+of the pufrise datasheet, Section 5.1, kept as build/exp/array_tt,
+build/exp/array_all and build/exp/chips_tt (`--out` of `signoff sim`,
+`EXP=...` names another folder). Neither target runs in CI.
 
 ## 7 Sign-off
 
@@ -185,7 +191,9 @@ signed off while any does.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Magic with the kit's
 device generators, KLayout, Yosys, Icarus Verilog, Python 3 with numpy and
-pytest. `.ci/run` installs what it can and runs `make test`.
+pytest. `.ci/run` installs what it can and runs `make test`. The datasheet
+plots also need matplotlib (`python3 -m pip install matplotlib`), which CI
+does not install because `make test` draws no plot.
 
 ## 8 Run time
 
@@ -214,6 +222,7 @@ the array keeps reltol 1e-4 because reltol 1e-3 changed its bits
 
 ## 9 Documents
 
+- doc/datasheet.rst: the macro's datasheet, with pins, operating conditions, wake sequence, figures at every corner, layout and integration.
 - doc/design_review.rst: findings of the plan's review and where each is covered.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/layout.rst: the drawn cell and tile, their matching and verification.
