@@ -163,12 +163,12 @@ grid: $(LAYOUT)
 
 wake-wave: $(SYNTH) $(LAYOUT)
 	rm -rf $(WAVE) && mkdir -p $(WAVE)
-	sed -e 's|^\.include \.\./ip/|.include ../../ip/|' \
-	    -e 's|^\.include \([a-z_]*\.spice\)|.include ../../bench/\1|' \
+	sed -e 's|^\.include \.\./ip/|.include $(CURDIR)/ip/|' \
+	    -e 's|^\.include \([a-z_]*\.spice\)|.include $(CURDIR)/bench/\1|' \
 	    -e '/^save key key_valid/a save $(WAVE_NODES)' \
 	    -e '/^tran 50p/a set wr_singlescale\nset wr_vecnames\nwrdata wake_wave.raw $(foreach node,$(WAVE_NODES),v($(node)))' \
 	    bench/macro.sp > $(WAVE)/macro.sp
-	test $$(grep -c '^save $(firstword $(WAVE_NODES))\|^wrdata\|^\.include \.\./\.\./' $(WAVE)/macro.sp) -eq 5
+	test $$(grep -c '^save $(firstword $(WAVE_NODES))\|^wrdata\|^\.include $(CURDIR)/' $(WAVE)/macro.sp) -eq 5
 	sed -e 's|"bench/macro.sp"|"$(WAVE)/macro.sp"|' signoff/pufrise.toml > $(WAVE)/pufrise.toml
 	grep -q '"$(WAVE)/macro.sp"' $(WAVE)/pufrise.toml
 	@bench=macro; { $(TIMED) $(SIGNOFF) sim $(WAVE)/pufrise.toml macro --corner tt --samples 2 -j 1 --out $(WAVE)/run; } \

@@ -173,13 +173,16 @@ doc/puf_tile.png with KLayout. `make help` lists every target, and one bench
 runs at one corner with `make sim BENCH=array CORNER=ss_cold`, which takes two
 mismatch seeds where a row on the bench is sampled. `make crossings`,
 `make crossings-macro`, `make remanence` and `make grid` make the runs that
-doc/verification.rst records. They are not run in CI. `make wake-wave` runs
-the macro deck at tt with the wake nodes saved (about 20 CPU minutes a seed,
-seeds 1 and 2) and tables seed 1 in build/wake, and `make plots` draws the
-datasheet's plots in doc/ from that table and from the array and chips runs
-of the pufrise datasheet, Section 5.1, kept as build/exp/array_tt,
-build/exp/array_all and build/exp/chips_tt (`--out` of `signoff sim`,
-`EXP=...` names another folder). Neither target runs in CI.
+doc/verification.rst records. They are not run in CI.
+
+`make wake-wave` runs the macro deck at tt with the wake nodes saved and
+tables the waveform of seed 1 in build/wake. It runs seeds 1 and 2, because
+`signoff sim` takes no single sample, and took 68 CPU minutes on 2026-12-24
+with other runs on the machine. `make plots` then draws the datasheet's
+plots in doc/ from that table and from the array and chips runs of the
+pufrise datasheet, Section 5.1, kept as build/exp/array_tt,
+build/exp/array_all and build/exp/chips_tt (`EXP=...` names another
+folder). Neither target runs in CI.
 
 ## 7 Sign-off
 
