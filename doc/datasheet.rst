@@ -276,11 +276,11 @@ Charge from the bias branch (pC)      1.59        1.55        1.59        1.55
 Energy at 1.2 V (pJ)                  24.91       24.84       24.91       24.84
 ====================================  ==========  ==========  ==========  ==========
 
-The energy counts vdda and the bias source over the whole cycle. At the
-crossing with vdda at 1.32 V, vddd at 1.08 V and 125 C (typical process)
-the cycle took 35.9 pJ, and 35.3 pJ with equal rails, so the energy row
-holds only at 1.2 V and 27 C, where it is judged (pufrise verification
-records, Section 2.8).
+The energy counts vdda and the bias source over the whole cycle. It rises
+with supply and temperature. At typical process with vdda at 1.32 V, vddd
+at 1.08 V and 125 C, seed 1 took 35.85 pJ, and 35.31 pJ with vddd raised to
+1.32 V (pufrise verification records, Section 2.8), above the 30 pJ that
+the energy row sets at tt.
 
 5.5 Flips
 ---------
