@@ -180,6 +180,15 @@ mismatch seeds where a row on the bench is sampled. `make crossings`,
 `make crossings-macro`, `make remanence` and `make grid` make the runs that
 doc/verification.rst records. They are not run in CI.
 
+`make wake-wave` runs the macro deck at tt with the wake nodes saved and
+tables the waveform of seed 1 in build/wake. It runs seeds 1 and 2, because
+`signoff sim` takes no single sample, and took 68 CPU minutes on 2026-12-24
+with other runs on the machine. `make plots` then draws the datasheet's
+plots in doc/ from that table and from the array and chips runs of the
+pufrise datasheet, Section 5.1, kept as build/exp/array_tt,
+build/exp/array_all and build/exp/chips_tt (`EXP=...` names another
+folder). Neither target runs in CI.
+
 ## 7 Sign-off
 
 The project needs the `signoff` tool, which judges the benches against the
@@ -191,7 +200,9 @@ signed off while any does.
 Other tools used: ngspice 45 with the kit's OSDI models, Magic with the kit's
 device generators, KLayout, Yosys, Icarus Verilog, OpenROAD with the stock
 OpenROAD flow scripts (ORFS) and the kit's platform, Python 3 with numpy and
-pytest. `.ci/run` installs what it can and runs `make test`.
+pytest. `.ci/run` installs what it can and runs `make test`. The datasheet
+plots also need matplotlib (`python3 -m pip install matplotlib`), which CI
+does not install because `make test` draws no plot.
 
 ## 8 Run time
 
@@ -220,9 +231,9 @@ at some corner (pufrise design failures, Sections 4.5 and 4.11 to 4.16).
 The array keeps reltol 1e-4 because reltol 1e-3 changed its bits
 (Section 4.9).
 
-
 ## 9 Documents
 
+- doc/datasheet.rst: the macro's datasheet, with pins, operating conditions, wake sequence, figures at every corner, layout and integration.
 - doc/design_review.rst: findings of the plan's review and where each is covered.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/layout.rst: the drawn cell and tile, their matching and verification.
