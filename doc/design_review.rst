@@ -207,18 +207,21 @@ that is not built yet, which stands in ``signoff/pending``.
        some corner (pufrise design failures, Section 4.5). The node that a
        stop names is only the first free node of the deck. The failed step
        spans a gate ripple after a clock edge, and shunts, gmin, KLU and
-       itl4 do not change it (Sections 4.11 to 4.14). The macro bench runs
-       gear at reltol 1e-3 with trtol 2 (Section 4.16), takes the wake at
-       the first clock the sequencer allows, ends when busy falls after the
+       itl4 do not change it (Sections 4.11 to 4.14). trtol 2 at reltol 1e-3
+       ran at all five corners but stopped at ss_cold once the sequencer was
+       synthesised again (Sections 4.16 and 4.17), so the macro bench keeps
+       gear at reltol 1e-4. It takes the wake at the first clock the
+       sequencer allows, ends when busy falls after the
        cycle and saves only what it reads. The array and chips benches
        release rst 160 ns after the header enable, as the sequencer does,
        and run at trtol 20, and the array bench alters its supplies in
        place instead of parsing the kit's models again for every pass
        (Section 4.9).
-     - Open: a macro run still takes about 9,700 time points and 50,000
-       Newton iterations (71,000 at reltol 1e-4), so the macro bench alone
-       is over its budget. The default trtol, which halves it, stopped at
-       sf_cold (Section 4.15). ``.ci/run`` prints the wall and
+     - Open: a macro run still takes about 14,000 time points and 71,000
+       Newton iterations at reltol 1e-4, so the macro bench alone is over
+       its budget. The array bench is bound by the evaluation of the kit's
+       PSP models (KLU gave no gain, Section 4.9), and is over its budget
+       as well. ``.ci/run`` prints the wall and
        CPU time of ``make test``, and the README gives each bench's CPU
        minutes.
    * - R2-4

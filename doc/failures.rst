@@ -357,8 +357,13 @@ passes run at trtol 20, which takes 205 instead of 280 time points a pass
 with the same bits and M2 differences within 4 mV. At reltol 1e-3 the M2
 differences moved by up to 22 mV and three bits changed (tt, seed 1), and
 with trtol 20 as well the run stopped with 'timestep too small' on the bias
-reference, so the array keeps reltol 1e-4. A run now takes about 2 CPU
-minutes on a loaded machine.
+reference, so the array keeps reltol 1e-4. A run now takes about 1.5 CPU
+minutes at tt (179 s of CPU for two seeds, ``signoff sim signoff/pufrise.toml
+array --corner tt --samples 2``, 2026-12-24), so the 40 runs take about 60
+core-minutes. An iteration costs about 13 ms for some 1700 PSP devices, and
+KLU in place of the default sparse solver took 19.9 s for a pass against
+18.9 s (tt, seed 1, the deck before trtol 20), so the run is bound by the
+evaluation of the kit's device models and not by the solver.
 
 4.10 Macro runs stopped by the time-out
 ---------------------------------------

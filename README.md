@@ -211,7 +211,7 @@ The benches took the CPU times below on 2026-12-23 and 24, measured on an
 
 | Bench | Runs in CI | CPU minutes a run |
 |---|---|---|
-| macro | 5 corners, 2 seeds | about 14 alone at tt at reltol 1e-3 and trtol 2 (20 at reltol 1e-4), 27 to 57 of wall time with eight at once |
+| macro | 5 corners, 2 seeds | about 20 alone at tt, 31 to 45 with other runs on the machine |
 | array | 5 corners, 8 seeds | about 2 at tt (five power-ups) |
 | chips | tt, 2 seeds | about 6 |
 | cell | 5 corners, 2 seeds and a nominal run | about 1 |
@@ -221,15 +221,14 @@ The benches took the CPU times below on 2026-12-23 and 24, measured on an
 | tile | tt, 8 seeds | about 2 for all 8 seeds, and as much again for the planted fault |
 | powerup (puf_tile) | 3 corners, 2 seeds | about 1.4 for all six runs |
 
-The whole run therefore takes about 140 CPU minutes for the macro, 80 for
-the array and about 50 for the rest, against the plan's 180 core-minutes
+The whole run therefore takes about 200 CPU minutes for the macro, 60 for
+the array and about 60 for the rest, against the plan's 180 core-minutes
 (review finding R2-3, open). `.ci/run` prints the wall and CPU time of
-`make test`. The macro bench runs gear at reltol 1e-3 with trtol 2, which
-took about 30% fewer time points than reltol 1e-4 with the same figures at
-all five corners, while the default trtol and every looser setting stopped
-at some corner (pufrise design failures, Sections 4.5 and 4.11 to 4.16).
-The array keeps reltol 1e-4 because reltol 1e-3 changed its bits
-(Section 4.9).
+`make test`. The macro bench keeps gear at reltol 1e-4. trtol 2 at reltol
+1e-3 took about 30% fewer time points, but stopped at ss_cold once the
+sequencer was synthesised again, and every looser setting stopped at some
+corner (pufrise design failures, Sections 4.5 and 4.11 to 4.17). The array
+keeps reltol 1e-4 because reltol 1e-3 changed its bits (Section 4.9).
 
 ## 9 Documents
 
