@@ -466,6 +466,13 @@ point. Most flips come at 125 C at every supply, and at -40 C the low supply
 flips most. Only tt was run, and the mean of 7.81% misses the 5% of the
 flips row, as the gated bench does at every corner.
 
+The grid was run on the cell as it was drawn before its q and qb crossing
+tracks were balanced against the word lines (pufrise design failures,
+Section 5.6). Its first five passes give 7.81% at tt, where the gated bench
+on the cell as drawn now gives 6.45% (mean of 8 seeds, ``signoff sim
+signoff/pufrise.toml array --corner tt --samples 8``, 2026-12-24). The grid
+has not been run again on the present drawing.
+
 5 Run time
 ==========
 
