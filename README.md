@@ -104,16 +104,16 @@ its rows, which are the models, cells and seeds of the sign-off run. puf_cell
 is drawn, so every bench that holds the array simulates the extracted cell.
 The other analog blocks are hand-written transistor subcircuits, the
 sequencer is kit standard cells, and mismatch comes from the kit's models
-with signoff's fixed seeds. The whole sign-off run of 2026-12-24 stopped
-three macro runs at their time-out (pufrise design failures, Section 4.10),
-so the macro rows at ss_cold and sf_cold have no figure from the drawn cell
-yet.
+with signoff's fixed seeds. The sequencer was synthesised again after its
+le latch was changed for the stock flow (pufrise design failures, Section
+7.1), and the macro figures at ss_cold, sf_cold and fs_hot come from that
+netlist. Those at tt and ff_hot come from the netlist before the change.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | readout_typical | 0 errors | 0 | tt, seeds 1 and 2 | met |
-| readout | 0 errors | 0 | tt and ff_hot, seeds 1 and 2 | met where run |
-| wake_time | at most 1000 ns | 285.2 ns | tt (285.1 ns at ff_hot) | met where run |
+| readout | 0 errors | 0 | every corner, seeds 1 and 2 | met |
+| wake_time | at most 1000 ns | 305.5 ns | ss_cold, worst seed (285.2 ns at tt, 285.1 ns at ff_hot, 305.3 ns at sf_cold and fs_hot) | met |
 | energy | at most 30 pJ | 24.9 pJ | tt, worst seed | met |
 | sleep_current | at most 200 nA | 175.8 nA | ff_hot (whole sign-off run of 2026-12-24) | met |
 | flips | mean at most 5% | 7.8% | ss_cold, mean of 8 seeds (6.5% at tt, 5.9% at ff_hot, 5.7% at sf_cold, 6.1% at fs_hot) | missed |
