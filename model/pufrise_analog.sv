@@ -6,7 +6,7 @@
 
 module pufrise_analog #(
   // cells
-  parameter string OFFSET_FILE      = "",
+  parameter        OFFSET_FILE      = "",
   parameter real   NOISE_SIGMA_V    = 0.2e-3,
   parameter int    NOISE_SEED       = 1,
   parameter real   CELL_MIN_PCT     = 90.0,
