@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# make_cases.py   Writes the response dumps used by the tests
+# make_cases.py   Writes the dumps and tables used by the tests
 # ============================================================================
 
 from pathlib import Path
@@ -90,7 +90,43 @@ def powerup_known():
     return ["pass powerup", "vdd 1.2", numbers("m2", m2), numbers("final", final), "end 1"]
 
 
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+# Offsets of 64 cells in volts: 0.1 to 6.4 mV in a scrambled order, negative
+# where PATTERN holds 0.
+MODEL_STEP = 1e-3
+MODEL_GAIN = 1.8
+MODEL_TAU = 0.6e-9
+MODEL_FALL = 5e-9
+
+
+def model_offsets():
+    return [(1 if bit == "1" else -1) * 1e-4 * ((index * 37) % 64 + 1) for index, bit in enumerate(PATTERN)]
+
+
+def model_release(step, rows=400):
+    """A wrdata table of one evaluate run: time, delayed reset and the 64
+    storage-node differences, which grow from gain * (offset + step) at the
+    delayed-reset fall and saturate at 1.2 V."""
+    import math
+    lines = ["time v(rstd) " + " ".join(f"d{index}" for index in range(64))]
+    for row in range(rows):
+        time = 20e-9 * row / (rows - 1)
+        rstd = 1.2 if time < MODEL_FALL else 0.0
+        growth = math.exp(max(time - MODEL_FALL, 0.0) / MODEL_TAU)
+        values = [1.2 * math.tanh(MODEL_GAIN * (offset + step) * growth / 1.2) for offset in model_offsets()]
+        lines.append(" ".join(f"{value:.9e}" for value in [time, rstd, *values]))
+    return lines
+
+
 def main():
+    raised = model_release(MODEL_STEP)
+    (HERE / "model_offsets.txt").write_text("".join(f"{value:.6e}\n" for value in model_offsets()))
+    (HERE / "model_raised.txt").write_text("\n".join(raised) + "\n")
+    (HERE / "model_lowered.txt").write_text("\n".join(model_release(-MODEL_STEP)) + "\n")
+    (HERE / "model_truncated.txt").write_text("\n".join(raised[:150]) + "\n" + raised[150][:40] + "\n")
+    (HERE / "model_garbled.txt").write_text("\n".join(raised[:100] + [raised[100].replace("e", "x", 3)] + raised[101:]) + "\n")
     cases = {"array_known.dump": array_known(), "chips_known.dump": chips_known(), "macro_known.dump": macro_known(),
              "powerup_known.dump": powerup_known(), "array_grid.dump": array_grid(), "remanence_known.dump": remanence_known()}
     good = array_known()

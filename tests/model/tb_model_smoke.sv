@@ -13,7 +13,7 @@ module tb_model_smoke;
   logic [63:0] read_bits;
   int          errors = 0;
 
-  pufrise_analog #(.OFFSET_FILE("build/model/smoke_offsets.txt"), .NOISE_SIGMA_V(0.0)) dut (.*);
+  pufrise_analog #(.OFFSET_FILE("tests/cases/model_offsets.txt"), .NOISE_SIGMA_V(0.0)) dut (.*);
 
   initial begin
     #20 hdr_en = 1'b1;
@@ -33,10 +33,11 @@ module tb_model_smoke;
     col = '0;
     rst = 1'b1;
     hdr_en = 1'b0;
-    #10 $display("cells after rst %b", dut.cell_bits[3:0]);
+    #10 if (dut.cell_bits !== 'x) $fatal(1, "tb_model_smoke: cells kept their bits with rst high");
     wait (pg === 1'b0);
     $display("pg low at %0.1f ns, vddi %0.3f V", $realtime, dut.vddi);
     $display("read %h, %0d errors", read_bits, errors);
+    if (errors != 0 || dut.vddi > 0.31 * vdda) $fatal(1, "tb_model_smoke: %0d bits read wrong", errors);
     $finish;
   end
 
