@@ -31,7 +31,7 @@ SAMPLED  := $(sort $(shell awk '/^\[/ { if (sampled && bench) print bench; sampl
               $$1 == "samples" { sampled = 1 } \
               END { if (sampled && bench) print bench }' signoff/*.toml))
 
-.PHONY: all help synth layout pictures key sim sensitivity crossings crossings-macro remanence grid test pytest logic signoff clean
+.PHONY: all help synth layout pictures key sim model sensitivity crossings crossings-macro remanence grid test pytest logic signoff clean
 
 all: synth layout
 
@@ -39,6 +39,7 @@ help:
 	@echo "make synth                     sequencer gate netlist in build/synth"
 	@echo "make key                       one wake cycle of the whole macro at tt, prints the key"
 	@echo "make sim BENCH=name CORNER=tt  one bench at one corner (--samples 2 where rows are sampled)"
+	@echo "make model JOBS=3              model against the transistors: bits and wake time at tt, seeds 1 and 2"
 	@echo "make sensitivity CORNER=tt     mismatch weights of puf_cell at enrollment and the four extremes"
 	@echo "make crossings JOBS=3          block benches at the crossing corners, recorded in build/crossings"
 	@echo "make crossings-macro JOBS=3    whole macro with vddd 0.24 V below and above vdda (MACRO_CORNERS=...)"
@@ -92,6 +93,17 @@ sim: $(SYNTH)
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name CORNER=name"; exit 2; }
 	$(SIGNOFF) sim signoff/pufrise.toml $(BENCH) --corner $(CORNER) -j $(JOBS) \
 	  $(if $(filter $(BENCH),$(SAMPLED)),--samples 2)
+
+# ----------------------------------------------------------------------------
+# Real-number model against the transistors
+# ----------------------------------------------------------------------------
+
+model: $(SYNTH) $(LAYOUT)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/smoke.vvp model/pufrise_analog.sv tests/model/tb_model_smoke.sv
+	vvp -n build/model/smoke.vvp
+	$(SIGNOFF) sim signoff/pufrise.toml model --corner tt --samples 2 -j $(JOBS)
+	$(SIGNOFF) sim signoff/pufrise.toml model_timing --corner tt --samples 2 -j $(JOBS)
 
 # The weights come from altering the schematic's devices by name, so the
 # drawn cell is left out.

@@ -550,3 +550,74 @@ With the re-sized cell the schematic tile stopped at tt (seed 5) with
 carried its wire load. The gate is now driven through 10 kohm, nearer the
 starved driver of the header than 1 kohm, and a 50 fF gate load passed as
 well. The tile bench then reads 1.6% at tt (mean of 8 seeds).
+
+6 Model
+=======
+
+The figures of this section come from the model bench and the model_timing
+bench at tt (``signoff sim signoff/pufrise.toml model --corner tt`` and the
+same for model_timing, 2026-12-24) and from plain ngspice runs of the same
+decks, all with the extracted puf_cell and the schematics of the other blocks.
+
+6.1 Settled M2 difference did not predict the bits
+--------------------------------------------------
+
+The first offsets were each cell's settled M2 difference, with delayed reset
+held high, divided by its M2 gain. Their sign agreed with the bits read from
+the power-up in only 55 and 54 of 64 cells (seeds 1 and 2), against the 62
+of the model_bits row. Once the loads are cut in M3, the cross-coupled pair
+adds an imbalance of its own, which outweighs the M2 difference in about one
+cell in seven. The offsets are now the threshold step on the q-side diode
+load (N2) that balances each cell through the whole evaluation. Two
+power-ups with N2 raised and lowered by 1 mV are interpolated at the last
+point at which both storage-node differences are still within 50 mV, and a
+cell that decides alike in both runs keeps the sign of those decisions.
+
+6.2 Evaluation from an operating point decided differently
+----------------------------------------------------------
+
+A cheaper evaluation, started from an operating point with the island up
+and the cells in M1, decided as the power-up from the header in only 58 of
+64 cells (seed 1). Released after a settled M2 it agreed in 62 and 64
+cells (seeds 1 and 2), so one seed was at the row's limit before any noise.
+M2 lasts 3.8 ns, too short to erase the state that M1 leaves, as the
+remanence row shows. Both evaluate runs therefore repeat the whole power-up
+from the header with the stimulus of the bits run.
+
+6.3 Gain referred to N1 varied threefold
+----------------------------------------
+
+Referred to the threshold of N1, the M2 gain ranged from 0.16 to 0.91 over
+the 64 cells (seed 1, operating point with delayed reset held high). N1
+works in weak inversion in M2, so its own threshold draw sets its
+transconductance. Referred to N2 the gain ranges from 1.37 to 2.57, with a
+spread of 13%, so the noise of one cell refers to the input of every cell.
+The offsets and the noise figure are referred to N2.
+
+6.4 One read a bit was far over the run-time budget
+---------------------------------------------------
+
+Read through the one column mux of pufrise_analog, a bit took about 80 time
+points and 6 s of CPU time, because every time point evaluates all of the
+array's devices, so 64 reads would take about 6 CPU minutes a seed. The
+bench gives every column its own column mux and latch, each connected to its
+own bit line only, so every bit line carries one mux gate as in the macro,
+and reads one row a clock with le held high, 8 reads in all. A seed still
+takes 2.5 to 3.5 CPU minutes (bits run 75 to 100 s, evaluate runs 45 to
+65 s), against the plan's 1.5, and this stays open.
+
+6.5 Offset file passed down from a parent
+-----------------------------------------
+
+Icarus 13 refused to bind a ``parameter string`` of pufrise_analog to a
+parameter of the module around it ("Unable to bind variable"). OFFSET_FILE
+is an untyped parameter, which Icarus passes down and the model opens as a
+file name.
+
+6.6 Noise analysis with the transient saves
+-------------------------------------------
+
+Run in the same deck as the transients, the noise analysis saved nothing
+after their save list, and it did not run while its input source had no AC
+value. The noise now runs in a deck of its own with the default saves, and
+vdda carries an AC value of 1 in every deck of the bench.

@@ -7,7 +7,7 @@
 module pufrise_analog #(
   // cells
   parameter        OFFSET_FILE      = "",
-  parameter real   NOISE_SIGMA_V    = 0.2e-3,
+  parameter real   NOISE_SIGMA_V    = 0.4e-3,
   parameter int    NOISE_SEED       = 1,
   parameter real   CELL_MIN_PCT     = 90.0,
   parameter real   CELL_RETAIN_V    = 0.3,
@@ -20,12 +20,12 @@ module pufrise_analog #(
   parameter real   CLAMP_FALL_NS    = 24.7,
 
   // power-good
-  parameter real   PG_RISE_PCT      = 94.9,
+  parameter real   PG_RISE_PCT      = 94.5,
   parameter real   PG_FALL_PCT      = 31.4,
-  parameter real   PG_DELAY_NS      = 5.7,
+  parameter real   PG_DELAY_NS      = 5.6,
 
   // reset chain and read path
-  parameter real   CHAIN_DELAY_NS   = 2.6,
+  parameter real   CHAIN_DELAY_NS   = 3.6,
   parameter real   READ_DELAY_NS    = 2.0,
   parameter real   LATCH_DELAY_NS   = 0.3,
 
