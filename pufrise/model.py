@@ -3,20 +3,9 @@
 # ============================================================================
 #
 # Offsets are referred to the threshold of each cell's q-side diode load
-# (N2): a cell with offset x decides 1 when x > 0, and raising N2's threshold
-# by -x balances it. All three runs use the array netlist of the run's seed
-# with the same devices in the same order, so every cell keeps its draw.
-#
-#   bits      The array powers up from the header as in the macro, and each
-#             row is read through a column mux and latch per column.
-#   evaluate  The same power-up without reads, twice, with N2 of every cell
-#             raised and then lowered by LOAD_STEP_V. The storage-node
-#             difference at the delayed-reset fall gives the M2 gain, and the
-#             two runs are interpolated to the step at which each cell would
-#             balance, at the last point where both are still small.
-#   noise     .noise of one cell with its delayed reset held high (M2),
-#             output V(q, qb), integrated up to 1 / (2 t_M2) and divided by
-#             that cell's M2 gain.
+# (N2). A cell with offset x decides 1 when x > 0, and lowering N2's
+# threshold by x balances it. Every deck holds the same devices in the same
+# order, because ngspice draws mismatch in netlist order.
 
 import argparse
 import os
@@ -251,7 +240,8 @@ def evaluate_deck(header, cells, fingers):
 
 
 def noise_deck(header, cells, band_hz):
-    """One cell held in M2: the array's delayed reset is tied to the island."""
+    """The array with its delayed reset tied to the island, so every cell
+    sits in M2, and the noise of one cell integrated up to band_hz."""
     drivers = {name: driver([(0.0, 0)]) for name in ["sel", "le", *(f"row{row}" for row in range(ROWS))]}
     drivers |= {"hdr_en": driver([(0.0, 1)]), "rst": driver([(0.0, 0)])}
     probe = _probes()[NOISE_CELL]
@@ -472,7 +462,7 @@ def measure(folder, header, cells_path):
 
     return {
         "transistors": read_bits(record.field("read", CELLS), supply), "stored": post.response(record),
-        "offsets": offsets, "moved": moved, "gain": gain, "sigma_v": output_v / gain[NOISE_CELL],
+        "offsets": offsets, "moved": moved, "gain": gain, "sigma_v": output_v / float(np.median(gain)),
         "chain_ns": chain_ns, "band_hz": band_hz, "m2": record.field("m2", CELLS),
     }
 
@@ -488,7 +478,7 @@ def figures(result, model_bits):
         "offset_rms_mv": 1000.0 * float(np.sqrt(np.mean(offsets ** 2))),
         "offset_least_mv": 1000.0 * float(np.min(np.abs(offsets))),
         "offsets_moved": result["moved"],
-        "m2_gain": float(np.mean(result["gain"])),
+        "m2_gain": float(np.median(result["gain"])),
         "noise_sigma_mv": 1000.0 * result["sigma_v"],
         "noise_band_mhz": result["band_hz"] / 1e6,
         "chain_ns": result["chain_ns"],

@@ -1,13 +1,6 @@
 # ============================================================================
 # timing.py   Model wake time against the whole macro, one seed
 # ============================================================================
-#
-# The model's timing parameters come from block runs made here: the header
-# bench for the island ramp and the power-good delay, a slow triangle on the
-# island for the power-good thresholds, and the reset generator under its
-# array load for the chain delay. The model then wakes with the sequencer in
-# Icarus, and the whole macro wakes on transistors from the wake request to
-# the first key_valid, with the macro bench's circuit and solver settings.
 
 import argparse
 import os
