@@ -603,8 +603,11 @@ array's devices, so 64 reads would take about 6 CPU minutes a seed. The
 bench gives every column its own column mux and latch, each connected to its
 own bit line only, so every bit line carries one mux gate as in the macro,
 and reads one row a clock with le held high, 8 reads in all. A seed still
-takes 2.5 to 3.5 CPU minutes (bits run 75 to 100 s, evaluate runs 45 to
-65 s), against the plan's 1.5, and this stays open.
+takes about 3.7 CPU minutes (bits run 95 to 122 s, both evaluate runs 48 to
+69 s, seeds 1 to 8 on a machine shared with other simulations), against the
+plan's 1.5, and this stays open. The model_timing bench takes about 7.5 CPU
+minutes a seed, 7.4 of them in the whole-macro run to the first valid bit,
+against the plan's 6.
 
 6.5 Offset file passed down from a parent
 -----------------------------------------
@@ -621,3 +624,17 @@ Run in the same deck as the transients, the noise analysis saved nothing
 after their save list, and it did not run while its input source had no AC
 value. The noise now runs in a deck of its own with the default saves, and
 vdda carries an AC value of 1 in every deck of the bench.
+
+6.7 Noise referred through the gain of one cell
+-----------------------------------------------
+
+The noise figure was first the output noise of cell (0, 0) divided by that
+cell's own M2 gain at the delayed-reset fall. That gain follows the cell's
+M2 difference, and over seeds 1 to 8 it ranged from 0.93 (seed 3, where the
+cell sat at -55 mV) to 1.79, while the output noise moved only from 0.63 to
+0.79 mV. The noise figure therefore ranged from 0.30 to 0.85 mV, and
+noise_unstable_pct from 0 to 10.9%, chiefly with the state of one cell. The
+gains of all 64 cells at the fall range from about 0.45 to 4.6, so the
+output noise is now divided by their median. The gain of the settled M2
+state would need two more operating points of the array, about 30 s of CPU
+time a seed.
