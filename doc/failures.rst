@@ -676,3 +676,14 @@ output gate, where it has no hold relation to clk. The next run gave a worst
 hold slack of 0.124 ns (fast corner) and a worst setup slack of 4.889 ns
 (slow corner) with no routing violation, and the directed sequencer test
 still passes.
+
+7.2 Offset check of the logic bench followed the model's noise
+--------------------------------------------------------------
+
+The logic bench checks that at least 32 cells lie more than six noise sigma
+from zero and read as their offset's sign. Its offsets were drawn (sigma
+4 mV) when the model's default noise was 0.2 mV. When that default became
+the measured 0.4 mV, only 28 cells counted and the check failed
+(``bash tests/logic/run_bench.sh``, 2026-12-24). The bench now sets the
+model's noise to the 0.2 mV its test input was made for.
+

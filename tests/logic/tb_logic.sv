@@ -44,7 +44,9 @@ module tb_logic;
     .hdr_en, .rst, .row, .col, .le, .key, .key_valid, .busy, .fault
   );
 
-  pufrise_analog #(.OFFSET_FILE(`OFFSET_FILE)) analog (
+  // The offsets of the test input were drawn for 0.2 mV of cell noise, so
+  // the bench sets it and does not follow the model's default.
+  pufrise_analog #(.OFFSET_FILE(`OFFSET_FILE), .NOISE_SIGMA_V(0.2e-3)) analog (
     .vdda, .vss, .ibias, .hdr_en, .rst, .row, .col, .le, .pg, .dout
   );
 
