@@ -126,7 +126,9 @@ netlist. Those at tt and ff_hot come from the netlist before the change.
 | logic_checks | at least 64 | 1167 | same run | met |
 | flow_route | 0 violations | 0 | stock OpenROAD flow on the sequencer | met |
 | flow_slack | at least 0 ns | 0.124 ns | hold at the fast corner (setup 4.889 ns at slow), routed with extracted parasitics, 5% derate | met |
-| model_wake, model_bits | | not built | | pending |
+| model_wake | within 15% | 0.08% | tt, seeds 1 and 2 (model 285.0 ns, transistors 285.2 ns) | met |
+| model_bits | at least 62 of 64 | 63 | tt, worst of 8 seeds (64 in six of them) | met |
+| noise_stretch | at most 1% | 1.6 to 4.7% | tt, 8 seeds, estimate from .noise (0.39 to 0.51 mV input-referred) | stretch, printed |
 
 The flips row was met on the schematic of the same cell with estimated
 wiring at tt, ss_cold and sf_cold (4.3, 3.2 and 3.7%), and is missed with
@@ -169,6 +171,7 @@ Two commands cover the work:
 make layout  # draw puf_cell and puf_tile into build/layout with Magic
 make key     # synthesise the sequencer, run one wake cycle of the whole macro at tt, print the key, wake time and energy
 make test    # pytest, the directed sequencer test, and signoff run on every configuration in signoff/
+make model   # model against the transistors at tt, seeds 1 and 2 (bits, noise and wake time)
 make flow    # stock OpenROAD flow on the sequencer at the slow and fast corners, in build/flow
 ```
 
@@ -220,9 +223,14 @@ The benches took the CPU times below on 2026-12-23 and 24, measured on an
 | reset | once | under 0.1 |
 | tile | tt, 8 seeds | about 2 for all 8 seeds, and as much again for the planted fault |
 | powerup (puf_tile) | 3 corners, 2 seeds | about 1.4 for all six runs |
+| model | tt, 8 seeds | about 3.7 |
+| model_timing | tt, 2 seeds | about 7.5 |
+| logic | once | under 0.1 |
+| flow | once | about 1.3 |
 
 The whole run therefore takes about 200 CPU minutes for the macro, 60 for
-the array and about 60 for the rest, against the plan's 180 core-minutes
+the array, about 75 for the model benches with their planted fault and
+about 60 for the rest, against the plan's 180 core-minutes
 (review finding R2-3, open). `.ci/run` prints the wall and CPU time of
 `make test`. The macro bench keeps gear at reltol 1e-4. trtol 2 at reltol
 1e-3 took about 30% fewer time points, but stopped at ss_cold once the
