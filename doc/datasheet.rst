@@ -378,21 +378,32 @@ Section 3.9). Section 9.3 gives the off time that this requires.
 A SystemVerilog real-number model of the macro carries each cell's
 input-referred offset and a noise figure, both measured on the transistor
 netlist of the same seed, and the header, power-good and reset-chain
-timing from the block benches. Its rows are below, with the corner and
-the number of seeds at which each is judged. The model is not built yet, so
-none of these figures is measured.
+timing from block runs of the same seed. Each cell resolves to the sign
+of its offset plus a seeded noise draw when delayed reset falls. The
+offset is the threshold step on the q-side diode load (N2) that balances
+the cell in two power-ups with N2 raised and lowered by 1 mV, because the
+settled M2 difference predicted only 54 to 55 of 64 bits (pufrise design
+failures, Section 6.1). Its rows are below, with the corner and the number
+of seeds at which each is judged. The figures come from ``signoff sim
+signoff/pufrise.toml model`` and ``model_timing`` at tt on 2026-12-24, the
+model against the extracted puf_cell in the array and the other blocks as
+schematic.
 
 ==================  ======================================================  ===========  ========  ============
 Row                 Figure                                                  Limit        Seeds     Result
 ==================  ======================================================  ===========  ========  ============
-model_wake          Model wake time against the transistors'                within 15%   tt, 2     not measured
-model_bits          Model key bits equal to the transistors' of 64          at least 62  tt, 8     not measured
-noise_stretch       Cells whose offset is within three sigma of the noise   at most 1%   tt, 8     not measured
+model_wake          Model wake time against the transistors'                within 15%   tt, 2     0.08%
+model_bits          Model key bits equal to the transistors' of 64          at least 62  tt, 8     63 to 64
+noise_stretch       Cells whose offset is within three sigma of the noise   at most 1%   tt, 8     1.6 to 4.7%
 ==================  ======================================================  ===========  ========  ============
 
-noise_stretch is a stretch row. The noise figure is an estimate from the
-cell's .noise output in M2 referred to its input, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+noise_stretch is a stretch row and is missed. The noise figure, 0.39 to
+0.51 mV input-referred from 100 Hz to 1/(2 t_M2), is an estimate from the
+cell's .noise output in M2 referred through the median M2 gain of the 64
+cells, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The model wakes at 285.0 ns against 285.2 ns for the
+transistors, and both land on the same clock edge, so the agreement rests
+on the clock quantisation of the sequencer.
 
 7 Sequencer
 ===========
@@ -405,16 +416,23 @@ verification rows are below.
 Row           Figure                                                    Limit            Result
 ============  ========================================================  ===============  ==============
 logic_reset   Unknown outputs after reset, directed test in Icarus      0                0
-logic_bench   Failures of the self-checking bench around the model      0                not measured
-logic_checks  Checks made by that bench                                 at least 64      not measured
-flow_route    Route violations, stock OpenROAD flow                     0                not measured
-flow_slack    Worst slack at slow and fast corners with 5% derate       at least 0 ns    not measured
+logic_bench   Failures of the self-checking bench around the model      0                0
+logic_checks  Checks made by that bench                                 at least 64      1167
+flow_route    Route violations, stock OpenROAD flow                     0                0
+flow_slack    Worst slack at slow and fast corners with 5% derate       at least 0 ns    0.124 ns
 ============  ========================================================  ===============  ==============
 
 The directed test also covers a one-clock rst_n pulse during READ followed by
 a wake, short wake pulses at four clock phases and a wake held across
 reset (pufrise design review, DR-3 and DR-10). The self-checking bench
-waits for the model, and the flow script is not written yet. After
+runs the sequencer around the real-number model and checks every key bit
+against the model's cell, the wake time in clocks, the fault path with no
+bias current, the same reset and short-wake cases and a second wake
+straight after busy falls (``bash tests/logic/run_bench.sh``, 2026-12-24).
+The stock OpenROAD flow (``make flow``, 2026-12-24) routes the sequencer
+with no violation, and its worst slack is 0.124 ns (hold, fast corner),
+with 4.889 ns of setup slack at the slow corner, on the routed layout with
+extracted parasitics and a 5% derate. After
 synthesis (``make synth``, 2026-12-24) the sequencer holds 24 flip-flops
 and one latch in 2101 um2 of standard-cell area, before placement.
 
