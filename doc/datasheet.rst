@@ -207,6 +207,8 @@ G     2026-12-23   ``signoff sim signoff/pufrise.toml cell --samples 2``, five c
 H     2026-12-23   ``signoff run signoff/pufrise.toml``, header bench                                  schematic
 I     2026-12-23   ``signoff sim signoff/pufrise.toml tile --corner tt --samples 8``                   extracted tile against its schematic
 J     2026-12-24   ``signoff run signoff/puf_tile.toml``                                               extracted tile
+K     2026-12-24   ``signoff sim signoff/pufrise.toml macro --corner ss_cold,sf_cold,fs_hot``          extracted cell
+                   ``--samples 2``, sequencer synthesised after its le latch change
 ====  ===========  ==================================================================================  ==========
 
 5.2 Corners
@@ -234,8 +236,8 @@ marks a corner at which the figure is not judged and was not run.
 ==========================  =================  ==========  ==========  ==========  ==========  ==========  =====
 Figure                      Limit              tt          ss_cold     ff_hot      sf_cold     fs_hot      Run
 ==========================  =================  ==========  ==========  ==========  ==========  ==========  =====
-Wake to first bit (ns)      at most 1000       285.2       no figure   285.1       no figure   no figure   A, C
-Read errors of 64           0                  0           no figure   0           no figure   no figure   A, C
+Wake to first bit (ns)      at most 1000       285.2       305.5       285.1       305.3       305.3       A, C, K
+Read errors of 64           0                  0           0           0           0           0           A, C, K
 Flips, mean of 8 seeds (%)  at most 5          6.45        7.81        5.86        5.66        6.05        D, E
 Uniqueness (%)              42 to 58           48.6, 50.3  \-          \-          \-          \-          F
 Weight (%)                  40 to 60           47.1, 47.9  \-          \-          \-          \-          F
@@ -248,10 +250,10 @@ Remanence (mV)              at most 1          82.4        360.9       0.16     
 
 Uniqueness and weight are given for seeds 1 and 2. Wake time, energy,
 droop and evaluation charge are the worst seed, and the remanence is from
-the nominal models. The whole sign-off run of 2026-12-24 stopped the macro
-runs at ss_cold and sf_cold at the bench's time-out (pufrise design
-failures, Section 4.10), and no macro figure with the drawn cell is
-recorded at fs_hot. The flips, evaluation charge and remanence rows are missed and stand
+the nominal models. The macro figures at ss_cold, sf_cold and fs_hot come
+from run K, with the sequencer synthesised again after its le latch was
+changed for the stock flow (pufrise design failures, Section 7.1), and
+their energy is 18.0, 19.1 and 23.4 pJ (worst seed). The flips, evaluation charge and remanence rows are missed and stand
 in signoff/pending (Section 5.8).
 
 5.4 Wake time, read-out and energy
