@@ -165,7 +165,7 @@ of supply and temperature) in doc/verification.rst.
 
 ## 6 Use
 
-Two commands cover the work:
+The commands below cover the work:
 
 ```
 make layout  # draw puf_cell and puf_tile into build/layout with Magic
