@@ -204,7 +204,7 @@ D     2026-12-23   ``signoff sim signoff/pufrise.toml array --corner ss_cold,ff_
 E     2026-12-24   ``signoff sim signoff/pufrise.toml array --corner tt --samples 8``                  extracted cell
 F     2026-12-23   ``signoff sim signoff/pufrise.toml chips --corner tt --samples 2``                  extracted cell
 G     2026-12-23   ``signoff sim signoff/pufrise.toml cell --samples 2``, five corners                 extracted cell
-H     2026-12-23   ``signoff run signoff/pufrise.toml``, header bench                                  schematic
+H     2026-12-24   ``.ci/run`` on a clean clone, header bench of ``signoff run signoff/pufrise.toml``  schematic
 I     2026-12-23   ``signoff sim signoff/pufrise.toml tile --corner tt --samples 8``                   extracted tile against its schematic
 J     2026-12-24   ``signoff run signoff/puf_tile.toml``                                               extracted tile
 K     2026-12-24   ``signoff sim signoff/pufrise.toml macro --corner ss_cold,sf_cold,fs_hot``          extracted cell
@@ -332,8 +332,8 @@ The figures below cover the supply island, power-good and sleep.
 ======================================  ===============  ===========  ===================  =====
 Figure                                  Limit            Result       Where                Run
 ======================================  ===============  ===========  ===================  =====
-Island at pg, share of vdda             at least 90%     99.85%       worst of 5 corners   H
-Header enable to pg                     at most 300 ns   37.7 ns      ss_cold              H
+Island at pg, share of vdda             at least 90%     99.86%       worst of 5 corners   H
+Header enable to pg                     at most 300 ns   40.6 ns      ss_cold              H
 Island droop while 64 cells evaluate    at most 10%      8.13%        ff_hot, seed 6       D
 Sleep current, vdda and bias branch     at most 200 nA   175.8 nA     ff_hot               C
 ibias above vdda asleep                 at most 50 mV    -0.17 mV     ff_hot               C

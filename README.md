@@ -100,7 +100,11 @@ standard cells.
 
 The tables below give the figures of the benches on 2026-12-23 and 24, each
 from `signoff sim signoff/pufrise.toml BENCH` with the corners and seeds of
-its rows, which are the models, cells and seeds of the sign-off run. puf_cell
+its rows, which are the models, cells and seeds of the sign-off run. The
+whole `.ci/run` on a clean clone of 2026-12-24 gave the same figure for
+every row of the table, the macro at tt and ff_hot included (285.2 and
+285.1 ns, 0 read errors, 24.9 pJ at tt) with the sequencer synthesised
+after its le latch change, and caught all four planted faults. puf_cell
 is drawn, so every bench that holds the array simulates the extracted cell.
 The other analog blocks are hand-written transistor subcircuits, the
 sequencer is kit standard cells, and mismatch comes from the kit's models
@@ -135,13 +139,13 @@ wiring at tt, ss_cold and sf_cold (4.3, 3.2 and 3.7%), and is missed with
 the drawn cell (pufrise design failures, Section 5.6).
 
 The project adds rows of its own for the plan's budgets. pg_threshold and
-ramp_time come from the header bench in the whole sign-off run of
-2026-12-23, and the header has not changed since.
+ramp_time come from the header bench in the whole `.ci/run` on a clean clone
+of 2026-12-24.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| pg_threshold | at least 90% of vdda | 99.85% | worst of five corners | met |
-| ramp_time | at most 300 ns | 37.7 ns | ss_cold | met |
+| pg_threshold | at least 90% of vdda | 99.86% | worst of five corners | met |
+| ramp_time | at most 300 ns | 40.6 ns | ss_cold | met |
 | island_droop | at most 10% | 8.1% | ff_hot, worst seed | met |
 | eval_charge | at most 12.5 fC | 46.5 to 164.7 fC | ss_cold to ff_hot, seeds 1 and 2 | missed |
 | remanence | at most 1 mV | 82.4 mV | tt (360.9 mV at ss_cold, 0.16 mV at ff_hot) | missed |
@@ -215,7 +219,7 @@ The benches took the CPU times below on 2026-12-23 and 24, measured on an
 | Bench | Runs in CI | CPU minutes a run |
 |---|---|---|
 | macro | 5 corners, 2 seeds | about 20 alone at tt, 31 to 45 with other runs on the machine |
-| array | 5 corners, 8 seeds | about 2 at tt (five power-ups) |
+| array | 5 corners, 8 seeds | about 1.5 at tt (five power-ups) |
 | chips | tt, 2 seeds | about 6 |
 | cell | 5 corners, 2 seeds and a nominal run | about 1 |
 | sleep | ff_hot | about 5 |
@@ -223,20 +227,24 @@ The benches took the CPU times below on 2026-12-23 and 24, measured on an
 | reset | once | under 0.1 |
 | tile | tt, 8 seeds | about 2 for all 8 seeds, and as much again for the planted fault |
 | powerup (puf_tile) | 3 corners, 2 seeds | about 1.4 for all six runs |
-| model | tt, 8 seeds | about 3.7 |
+| model | tt, 8 seeds | about 3.7, and the planted fault cell_bitline reruns all 8 seeds |
 | model_timing | tt, 2 seeds | about 7.5 |
 | logic | once | under 0.1 |
 | flow | once | about 1.3 |
 
-The whole run therefore takes about 200 CPU minutes for the macro, 60 for
-the array, about 75 for the model benches with their planted fault and
-about 60 for the rest, against the plan's 180 core-minutes
-(review finding R2-3, open). `.ci/run` prints the wall and CPU time of
-`make test`. The macro bench keeps gear at reltol 1e-4. trtol 2 at reltol
-1e-3 took about 30% fewer time points, but stopped at ss_cold once the
-sequencer was synthesised again, and every looser setting stopped at some
-corner (pufrise design failures, Sections 4.5 and 4.11 to 4.17). The array
-keeps reltol 1e-4 because reltol 1e-3 changed its bits (Section 4.9).
+The whole `.ci/run` on a clean clone of 2026-12-24 on 8 cores took 90.2
+minutes of wall time and 608.6 core-minutes for `make test`, against the
+plan's 180 core-minutes (review finding R2-3, open). The ten macro runs,
+eight of them at once, took 35 to 42 minutes of wall time each (2114 to
+2545 s of transient analysis), and the CPU time of a run grows when every
+core is busy. By the runs alone the
+macro takes about 200 core-minutes, the array 60, the model benches with
+their planted fault about 75 and the rest about 60. The macro bench keeps
+gear at reltol 1e-4. trtol 2 at reltol 1e-3 took about 30% fewer time
+points, but stopped at ss_cold once the sequencer was synthesised again,
+and every looser setting stopped at some corner (pufrise design failures,
+Sections 4.5 and 4.11 to 4.17). The array keeps reltol 1e-4 because reltol
+1e-3 changed its bits, and KLU did not shorten it (Section 4.9).
 
 ## 9 Documents
 
