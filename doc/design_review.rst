@@ -71,9 +71,9 @@ that is not built yet, which stands in ``signoff/pending``.
        extremes only; the model split into bits and timing benches; the wake
        row read from the macro bench.
      - Covered now: each bench's minutes and the wall time of one whole run
-       are measured and kept in the README. The whole run of 2026-12-23 took
-       41 minutes and 277 core-minutes, over the budget, chiefly from the
-       macro bench (about 190 core-minutes against 70).
+       are measured and kept in the README. The whole ``.ci/run`` on a clean
+       clone of 2026-12-24 took 90.2 minutes and 608.6 core-minutes on 8
+       cores, over the budget, chiefly from the ten macro runs.
    * - DR-5
      - At ff, 125 C, with vdda at 1.32 V and vddd at 1.08 V, a logic-level
        enable leaves the starved inverter's pull-up leaking as much as the
@@ -221,7 +221,9 @@ that is not built yet, which stands in ``signoff/pending``.
        Newton iterations at reltol 1e-4, so the macro bench alone is over
        its budget. The array bench is bound by the evaluation of the kit's
        PSP models (KLU gave no gain, Section 4.9), and is over its budget
-       as well. ``.ci/run`` prints the wall and
+       as well, and the model benches with their planted fault take about
+       75 core-minutes against 25. The whole ``.ci/run`` on a clean clone
+       of 2026-12-24 took 608.6 core-minutes on 8 cores. ``.ci/run`` prints the wall and
        CPU time of ``make test``, and the README gives each bench's CPU
        minutes.
    * - R2-4
