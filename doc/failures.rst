@@ -459,15 +459,16 @@ so the key of ``make key`` follows the solver in that cell.
 4.16 Macro bench at trtol 2
 ---------------------------
 
-The macro bench now runs gear at reltol 1e-3 with trtol 2 and 1 ns steps at
-most, set by its own ``.option`` line, which is 2.9 times the configured
+The macro bench then ran gear at reltol 1e-3 with trtol 2 and 1 ns steps
+at most, set by its own ``.option`` line, which is 2.9 times the configured
 truncation tolerance. It ran at all five corners with seeds 1 and 2,
 sf_cold seed 2 included, with 9042 to 9923 time points and 45 to 52
 thousand Newton iterations, 30% fewer than at reltol 1e-4, with the same figures: at tt,
 first_bit_ns 285.234 and 285.239 against 285.233 and 285.239, energy_pj
 24.90 and 24.83 against 24.91 and 24.84, and the same key in every cell.
 That is about 14 CPU minutes a run on an idle machine, against 20 at
-reltol 1e-4 and the plan's 6, so the bench stays over its budget.
+reltol 1e-4 and the plan's 6, so the bench stayed over its budget
+(Section 4.17 ends this setting).
 
 4.17 trtol 2 stopped once the sequencer was synthesised again
 -------------------------------------------------------------
