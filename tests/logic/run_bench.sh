@@ -10,13 +10,13 @@ fail() {
   exit 1
 }
 
-for file in rtl/pufrise_seq.sv model/pufrise_analog.sv tests/logic/tb_logic.sv tests/cases/logic_offsets.txt; do
+for file in rtl/pufrise_seq.sv model/pufrise_analog.sv tests/logic/tb_logic.sv tests/logic/host_tasks.svh tests/cases/logic_offsets.txt; do
   test -s "$file" || fail "missing $file"
 done
 
 # compile and run
 mkdir -p build/logic
-iverilog -g2012 -Wall -o build/logic/tb_logic.vvp \
+iverilog -g2012 -Wall -I tests/logic -o build/logic/tb_logic.vvp \
   rtl/pufrise_seq.sv model/pufrise_analog.sv tests/logic/tb_logic.sv || fail "compile failed"
 status=0
 timeout 600 vvp -n build/logic/tb_logic.vvp > build/logic/tb_logic.log 2>&1 || status=$?
