@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dump, netlist, post
+from . import dump, netlist, post, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY = ROOT / "bench" / "model_array.spice"
@@ -44,9 +44,6 @@ T_DECIDED      = 200e-9   # end of the evaluate runs
 T_READ         = 220e-9   # first row read, two clocks after the release
 T_ROW          = 20e-9    # one row a clock
 EDGE           = 100e-12
-
-# ngspice can report these and still exit with 0
-TROUBLE = re.compile(r"(?im)^\s*error\b|failed!|timestep too small|simulation\(s\) aborted")
 
 
 class BenchError(RuntimeError):
@@ -264,18 +261,6 @@ def noise_deck(header, cells, band_hz):
 # Runs and their results
 # ----------------------------------------------------------------------------
 
-def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}), see run.log")
-    trouble = TROUBLE.search((folder / "run.log").read_text(errors="replace"))
-    if trouble:
-        raise BenchError(f"ngspice reported '{trouble.group(0).strip()}' in {folder}, see run.log")
-
-
 def read_table(path, columns):
     """A wrdata file with one scale column and vector names on its first line."""
     try:
@@ -430,7 +415,7 @@ def measure(folder, header, cells_path):
     fingers = load_fingers(subckts["puf_cell"])
 
     # transistor bits
-    simulate(folder / "bits", bits_deck(header, cells_path))
+    spice.run(folder / "bits", bits_deck(header, cells_path))
     passes = dump.read(folder / "bits" / "bits.dump")
     if len(passes) != 1:
         raise dump.DumpError(f"the bits dump holds {len(passes)} passes, not one")
@@ -441,7 +426,7 @@ def measure(folder, header, cells_path):
         raise BenchError(f"a reset chain delay of {chain_ns} ns")
 
     # offsets and M2 gain
-    simulate(folder / "evaluate", evaluate_deck(header, cells_path, fingers))
+    spice.run(folder / "evaluate", evaluate_deck(header, cells_path, fingers))
     raised = read_table(folder / "evaluate" / "raised.txt", CELLS + 1)
     lowered = read_table(folder / "evaluate" / "lowered.txt", CELLS + 1)
     time = raised[:, 0]
@@ -457,7 +442,7 @@ def measure(folder, header, cells_path):
 
     # noise
     band_hz = 1.0 / (2.0 * chain_ns * 1e-9)
-    simulate(folder / "noise", noise_deck(header, cells_path, band_hz))
+    spice.run(folder / "noise", noise_deck(header, cells_path, band_hz))
     output_v = dump.read(folder / "noise" / "noise.dump")[0].scalar("onoise")
 
     return {
@@ -510,7 +495,7 @@ def main(argv=None):
             "NOISE_SEED": seed, "VDD_V": supply,
         })
         numbers = figures(result, model_bits)
-    except (netlist.NetlistError, dump.DumpError, BenchError, OSError) as error:
+    except (netlist.NetlistError, dump.DumpError, BenchError, spice.SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -5,18 +5,15 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import dump, netlist, post
+from . import dump, netlist, post, spice
 
 TOP = "puf_tile"
 PROBE = re.compile(r"\b(xtile\.xc\d+_\d+)\.(qb|q)\b")
-# ngspice can report these and still exit with 0
-TROUBLE = re.compile(r"(?im)^\s*error\b|failed!|timestep too small|simulation\(s\) aborted")
 
 
 def deck(body, header, options, tile, title):
@@ -40,15 +37,7 @@ def body_of(path):
 
 
 def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}), see run.log")
-    trouble = TROUBLE.search((folder / "run.log").read_text(errors="replace"))
-    if trouble:
-        raise RuntimeError(f"ngspice reported '{trouble.group(0).strip()}' in {folder}, see run.log")
+    spice.run(folder, text)
     passes = dump.read(folder / "powerup.dump")
     if len(passes) != 1:
         raise dump.DumpError(f"{folder}: the powerup dump holds {len(passes)} passes, not one")

@@ -8,9 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import dump, model
+from . import dump, model, spice
 
 ROOT = model.ROOT
 HEADER_BENCH = ROOT / "bench" / "header.sp"
@@ -160,15 +158,15 @@ def macro_deck(header, cells, leaves):
 
 def parameters(folder, header, cells, leaves):
     """Timing parameters of the model from the block runs."""
-    model.simulate(folder / "header", header_deck(header, cells, leaves))
+    spice.run(folder / "header", header_deck(header, cells, leaves))
     found = measures(folder / "header")
     t_en, t_low, t_high, t_pg = need(found, ["t_en", "t_low", "t_high", "t_pg"], "the header bench")
 
-    model.simulate(folder / "pgood", threshold_deck(header, cells))
+    spice.run(folder / "pgood", threshold_deck(header, cells))
     supply = float(os.environ["SIGNOFF_VDD"])
     v_rise, v_fall = need(measures(folder / "pgood"), ["v_rise", "v_fall"], "the power-good run")
 
-    model.simulate(folder / "chain", chain_deck(header, cells))
+    spice.run(folder / "chain", chain_deck(header, cells))
     t_rst, t_rstd = need(measures(folder / "chain"), ["t_rst", "t_rstd"], "the reset chain run")
 
     return fit(t_en, t_low, t_high, t_pg, v_rise / supply, v_fall / supply, t_rstd - t_rst)
@@ -219,13 +217,13 @@ def main(argv=None):
     try:
         settings = parameters(folder, header, cells, set(arguments.leaves))
         _, model_ns = model.run_model(folder / "model", settings | {"VDD_V": supply})
-        model.simulate(folder / "macro", macro_deck(header, cells, set(arguments.leaves)))
+        spice.run(folder / "macro", macro_deck(header, cells, set(arguments.leaves)))
         passes = dump.read(folder / "macro" / "wake.dump")
         transistors_ns = passes[0].scalar("first_ns")
         figures = {"wake_error_pct": error_pct(model_ns, transistors_ns), "model_first_bit_ns": model_ns,
                    "first_bit_ns": transistors_ns, "pg_ns": passes[0].scalar("pg_ns")}
         figures |= {name.lower(): value for name, value in settings.items()}
-    except (dump.DumpError, model.BenchError, OSError) as error:
+    except (dump.DumpError, model.BenchError, spice.SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
