@@ -17,7 +17,8 @@ xmn2   rst_cell  n1    vss   vss   sg13_lv_nmos  w=4u     l=0.13u
 * M2 delay, stages 3 to 7
 * ----------------------------------------------------------------------------
 * Minimum inverters loaded with NMOS gate capacitors. Short devices make the
-* delay track the cell: 4.1 ns at ss_cold, 2.6 ns at tt, 2.0 ns at ff_hot.
+* delay track the cell: 4.4 ns at ss_cold, 2.8 ns at tt, 2.1 ns at ff_hot
+* on the cell bench, and 3.8 ns at tt under the whole array.
 * Long-channel stages were tried and hold M2 near 4 ns at every corner, which
 * doubles the M2 charge at tt and ff_hot.
 xmp3   n3        rst_cell  vddi  vddi  sg13_lv_pmos  w=0.3u   l=0.13u
