@@ -18,6 +18,8 @@ PARAMS = ("delvto", "factuo", "w", "l")
 PAIRED = ("xmp1", "xmp3", "xmn1", "xmn2", "xmn3", "xmpa", "xmna")
 PAIR_NAMES = {"xmp1": "p1_p2", "xmp3": "p3_p4", "xmn1": "n1_n4", "xmn2": "n2_n5", "xmn3": "n3_n6",
               "xmpa": "buffer_p", "xmna": "buffer_n", "xmnt": "gate_n", "xmpt": "gate_p"}
+# load whose threshold step gives the M2 gain
+LOAD = "xmn2"
 # Sample of the storage-node difference taken as delayed-reset falls (1 ns after the first).
 M2_SAMPLE = 4
 # The decision is read at the last sample where every run is still within this of nominal, so
@@ -26,6 +28,7 @@ LINEAR_V = 0.03
 MONTE_CARLO = 400_000
 SEED = 1
 
+SUBCKT = re.compile(r"^\.subckt\s+puf_cell\b(.*?)^\.ends", re.S | re.M | re.I)
 DEVICE = re.compile(r"^(x\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_(nmos|pmos)\s+(.*)$")
 SIZE = re.compile(r"(\w+)\s*=\s*([0-9.eE+-]+)(u?)")
 
@@ -35,16 +38,18 @@ class SensitivityError(ValueError):
 
 
 def devices(netlist):
-    """Kind, width and length in metres of each transistor of a cell netlist."""
+    """Kind, width and length in metres and finger count of each transistor of puf_cell, or of the only cell."""
+    text = Path(netlist).read_text()
+    cell = SUBCKT.search(text)
     found = {}
-    for line in Path(netlist).read_text().splitlines():
+    for line in (cell[1] if cell else text).splitlines():
         match = DEVICE.match(line.strip())
         if not match:
             continue
         sizes = {key: float(value) * (1e-6 if micro else 1.0) for key, value, micro in SIZE.findall(match[3])}
         if "w" not in sizes or "l" not in sizes:
             raise SensitivityError(f"{match[1]} has no w or l")
-        found[match[1]] = (match[2], sizes["w"], sizes["l"])
+        found[match[1]] = (match[2], sizes["w"], sizes["l"], max(1, round(sizes.get("ng", 1))))
     if not found:
         raise SensitivityError(f"{netlist} holds no kit transistor")
     return found
@@ -58,12 +63,19 @@ def kit_mismatch(library):
     return {name: float(value) for name, value in values.items()}
 
 
-def sigma(kind, width, length, param, kit):
-    """One kit sigma of a mismatch term of one device."""
+def sigma(kind, width, length, param, kit, fingers=1):
+    """One kit sigma of a mismatch term of one device, its fingers drawn apart.
+
+    Threshold and current-factor terms follow the whole area either way. Each
+    finger's own width error moves the total width, so the width term grows
+    with the square root of the finger count, and each finger's length error
+    moves only its share of the current, so the length term shrinks by it.
+    """
     area = width * length * 1e12
     if param in ("delvto", "factuo"):
         return kit[f"sg13g2_lv_{kind}_{param}_mm"] / math.sqrt(area)
-    return kit[f"sg13g2_lv_{kind}_d{param}_mm"]
+    spread = math.sqrt(fingers) if param == "w" else 1 / math.sqrt(fingers)
+    return kit[f"sg13g2_lv_{kind}_d{param}_mm"] * spread
 
 
 def weights(passes, cell, kit):
@@ -84,10 +96,10 @@ def weights(passes, cell, kit):
                 raise SensitivityError(f"{condition}: no runs of {device} {param}")
             high, low = plus.field("vd", nominal.size), minus.field("vd", nominal.size)
             step = plus.scalar("step")
-            kind, width, length = cell[device]
-            scale = sigma(kind, width, length, param, kit) * (math.sqrt(2) if device in PAIRED else 1.0)
+            kind, width, length, fingers = cell[device]
+            scale = sigma(kind, width, length, param, kit, fingers) * (math.sqrt(2) if device in PAIRED else 1.0)
             slopes.append((high - low) / (2 * step) * scale)
-            if (device, param) == ("xmn2", "delvto"):
+            if (device, param) == (LOAD, "delvto"):
                 gain = (high[M2_SAMPLE] - low[M2_SAMPLE]) / (2 * step)
             reach.append(np.maximum(np.abs(high - nominal), np.abs(low - nominal)))
         slopes, reach = np.array(slopes), np.array(reach)
@@ -95,9 +107,12 @@ def weights(passes, cell, kit):
         if linear.size == 0 or linear[-1] < M2_SAMPLE:
             raise SensitivityError(f"{condition}: the cell leaves its linear range before delayed-reset falls")
         pick = linear[-1]
+        record = by_label[f"{condition}__nominal__none__z"]
         result[condition] = {"decision": slopes[:, pick], "m2": slopes[:, M2_SAMPLE],
                              "offset": nominal[pick], "sample": int(pick),
-                             "m2_gain": abs(gain)}
+                             "m2_gain": abs(gain),
+                             "m2_ns": 1e9 * (record.scalar("t_rstd") - record.scalar("t_cell")),
+                             "droop_pct": 100 * (1 - record.scalar("vmin") / record.scalar("vdd"))}
     return terms, result
 
 
@@ -119,6 +134,8 @@ def figures(terms, result):
             share = sum(value for value, name in zip(power, names) if name == pair) / power.sum()
             found[f"share_{pair}_{condition}_pct"] = 100 * share
         found[f"m2_gain_{condition}"] = one["m2_gain"]
+        found[f"m2_ns_{condition}"] = one["m2_ns"]
+        found[f"droop_{condition}_pct"] = one["droop_pct"]
         m2_power = one["m2"] ** 2
         found[f"m2_share_n2_n5_{condition}_pct"] = 100 * sum(
             value for value, name in zip(m2_power, names) if name == "n2_n5") / m2_power.sum()
@@ -152,7 +169,11 @@ def main(argv=None):
     root = Path(os.environ.get("SIGNOFF_ROOT", Path(__file__).resolve().parent.parent))
     library = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib")
     try:
-        terms, result = weights(dump.read(path), devices(root / "ip/puf_cell.spice"), kit_mismatch(library))
+        # the cell that the run simulated, else the project's schematic
+        netlist = path.parent / "cells.spice"
+        if not netlist.exists():
+            netlist = root / "ip/puf_cell.spice"
+        terms, result = weights(dump.read(path), devices(netlist), kit_mismatch(library))
         found = figures(terms, result)
         (path.parent / "sensitivity.txt").write_text(table(terms, result) + "\n")
     except (dump.DumpError, SensitivityError, OSError) as error:

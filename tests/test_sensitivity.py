@@ -11,7 +11,7 @@ from pufrise import dump, sensitivity
 
 KIT = {f"sg13g2_lv_{kind}_{name}_mm": value for kind in ("nmos", "pmos")
        for name, value in (("delvto", 0.004), ("factuo", 0.005), ("dw", 4e-9), ("dl", 2e-9))}
-CELL = {device: ("pmos" if device.startswith("xmp") else "nmos", 1e-6, 1e-6) for device in sensitivity.PAIR_NAMES}
+CELL = {device: ("pmos" if device.startswith("xmp") else "nmos", 1e-6, 1e-6, 1) for device in sensitivity.PAIR_NAMES}
 CONDITIONS = ("enroll", "cold_low", "cold_high", "hot_low", "hot_high")
 SAMPLES = 12
 STEPS = {"delvto": 0.5e-3, "factuo": 0.25e-2, "w": 1e-9, "l": 0.5e-9}
@@ -22,7 +22,8 @@ def write_dump(slopes):
     ramp = np.linspace(0.1, 1.0, SAMPLES)
     lines = ["# sensitivity dump"]
     for condition in CONDITIONS:
-        lines += [f"pass {condition}__nominal__none__z", "vdd 1.2", "temp 27", "t_rstd 1e-09", "vddi 1.2",
+        lines += [f"pass {condition}__nominal__none__z", "vdd 1.2", "temp 27", "t_rstd 4.5e-09", "vddi 1.2",
+                  "t_cell 1e-09", "vmin 1.104",
                   "vd " + " ".join(["0"] * SAMPLES)]
         for device in sensitivity.PAIR_NAMES:
             for param in sensitivity.PARAMS:
@@ -67,6 +68,23 @@ def test_flips_are_the_angle_over_pi():
     assert found["flips_pct"] == pytest.approx(100 * 0.1 / math.pi, abs=0.2)
 
 
+def test_fingers_are_drawn_apart():
+    slopes = {(condition, "xmn2", param): 1e6 for condition in CONDITIONS for param in ("w", "l")}
+    slopes |= {(condition, "xmn2", "delvto"): 2.0 for condition in CONDITIONS}
+    one = sensitivity.weights(write_dump(slopes), CELL, KIT)
+    four = sensitivity.weights(write_dump(slopes), CELL | {"xmn2": ("nmos", 1e-6, 1e-6, 4)}, KIT)
+    terms = one[0]
+    for param, ratio in (("w", 2.0), ("l", 0.5), ("delvto", 1.0)):
+        index = terms.index(("xmn2", param))
+        assert four[1]["enroll"]["decision"][index] == pytest.approx(ratio * one[1]["enroll"]["decision"][index])
+
+
+def test_m2_length_and_droop():
+    found = sensitivity.figures(*sensitivity.weights(write_dump(rotated(0.1)), CELL, KIT))
+    assert found["m2_ns_enroll"] == pytest.approx(3.5)
+    assert found["droop_enroll_pct"] == pytest.approx(8.0)
+
+
 def test_shares_add_up_and_name_the_pair():
     found = sensitivity.figures(*sensitivity.weights(write_dump(rotated(math.pi / 6)), CELL, KIT))
     assert found["share_n2_n5_enroll_pct"] == pytest.approx(100)
@@ -97,7 +115,10 @@ def test_truncated_dump_raises(tmp_path):
 def test_netlist_sizes(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".subckt x a b\nxmn2   q  q  nl  vss  sg13_lv_nmos  w=0.6u  l=0.3u  ng=4\n.ends x\n")
-    assert sensitivity.devices(path) == {"xmn2": ("nmos", pytest.approx(0.6e-6), pytest.approx(0.3e-6))}
+    assert sensitivity.devices(path) == {"xmn2": ("nmos", pytest.approx(0.6e-6), pytest.approx(0.3e-6), 4)}
+    path.write_text(".subckt puf_rstgen a b\nxmp1 n1 a b b sg13_lv_pmos w=1u l=0.13u\n.ends puf_rstgen\n"
+                    ".subckt puf_cell a b\nxmp1 pq rst vddi vddi sg13_lv_pmos w=0.3u l=2.4u\n.ends puf_cell\n")
+    assert sensitivity.devices(path) == {"xmp1": ("pmos", pytest.approx(0.3e-6), pytest.approx(2.4e-6), 1)}
     path.write_text(".subckt x a b\nxmn2   q  q  nl  vss  sg13_lv_nmos  l=0.3u\n.ends x\n")
     with pytest.raises(sensitivity.SensitivityError):
         sensitivity.devices(path)
