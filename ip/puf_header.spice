@@ -63,11 +63,14 @@ xmpu   hgate  ena    vdda   vdda  sg13_lv_pmos  w=2u     l=0.13u
 * Header
 * ----------------------------------------------------------------------------
 * L = 0.3 um gives the lowest on-resistance for a given off leakage (about
-* 1.9 nA/um at ff, 1.32 V, 125 C). 40 um keeps the header near 78 nA off and
-* about 127 ohm on at ss, 1.08 V, -40 C. Fingers are kept at 5 um because
-* the model reports an optimistic leakage for single fingers over 10 um.
+* 1.9 nA/um at ff, 1.32 V, 125 C). 44 um keeps the header near 86 nA off and
+* about 115 ohm on at ss, 1.08 V, -40 C (the 78 nA and 127 ohm of 40 um,
+* scaled by width). Its drop while the 64 cells draw
+* their M2 current set most of the island droop at ff_hot, where 40 um gave
+* 9.9%. Fingers are kept near 5 um because the model reports an optimistic
+* leakage for single fingers over 10 um.
 
-xmhdr  vddi   hgate  vdda   vdda  sg13_lv_pmos  w=40u    l=0.3u  ng=8
+xmhdr  vddi   hgate  vdda   vdda  sg13_lv_pmos  w=44u    l=0.3u  ng=8
 
 * ----------------------------------------------------------------------------
 * Island clamp and decoupling
@@ -75,10 +78,10 @@ xmhdr  vddi   hgate  vdda   vdda  sg13_lv_pmos  w=40u    l=0.3u  ng=8
 
 xmclp  vddi   enc    vss    vss   sg13_lv_nmos  w=1u     l=0.13u
 
-* PMOS capacitor, about 6 pF in inversion
+* PMOS capacitor, about 7 pF in inversion
 * A PMOS leaks about five times less gate current than an NMOS of the same
 * area. L = 2 um keeps the channel RC near 60 ps, well inside the 1 ns load.
-xmdec  vddi   vss    vddi   vddi  sg13_lv_pmos  w=250u   l=2u    ng=25
+xmdec  vddi   vss    vddi   vddi  sg13_lv_pmos  w=300u   l=2u    ng=30
 
 * ----------------------------------------------------------------------------
 * Wire loads
