@@ -5,141 +5,165 @@ pufrise cell and tile layout
 1 Design
 ========
 
-puf_cell and puf_tile are drawn by one Magic script, layout/puf_tile.tcl,
-from the kit's device generators. ``make layout`` writes
-build/layout/puf_cell.gds and build/layout/puf_tile.gds, and ``make pictures``
-renders the two pictures below from them.
+puf_cell and puf_tile are drawn by one Magic script, layout/puf_tile.tcl.
+Every device comes from the kit's generators (sg13_lv_nmos and
+sg13_lv_pmos) and is placed by hand at coordinates computed from the
+generated extents; every wire is drawn explicitly, and there is no router.
+The script reads the width, length and finger count of each device from
+ip/puf_cell.spice when it runs, so a re-sized schematic needs only
+``make layout``. ``make pictures`` renders the two pictures below from the
+GDS files.
 
 .. image:: puf_cell.png
 
-The cell has a row of NMOS devices below a row of PMOS devices in one n-well,
-between a vss rail with substrate taps and a vddi rail with well taps. Every
-device size is taken from one table at the top of the script, which holds the
-sizes of ip/puf_cell.spice. Placement and wiring are computed from the
-generated devices, so a re-sized cell is an edit of that table and a rerun.
-Two other size sets, with channels of 1 to 3 um, widths up to 1 um and three
-or four diode-load fingers, were drawn that way, and both passed DRC and LVS
-against a schematic of the same sizes.
+The cell is mirrored about its vertical axis: the qb half is the mirror
+image of the q half, but for the bit-line gate and the wiring of its dummy
+(below). The bit line is a Metal4 line on the axis. From the vss rail up,
+the cell holds two rows of diode-load fingers (N2, N5) with the load
+switches (N3, N6) beside them, a row with N1 and N4, the buffer NMOS and the
+bit-line gate NMOS, a band where the two halves are cross-coupled, a row
+with P3 and P4, the buffer PMOS and the bit-line gate PMOS, and the reset
+pull-ups P1 and P2 beside P3 and P4 under the vddi rail. The substrate taps
+lie under the vss rail and the well taps under the vddi rail. rst, rstd, wl
+and wlb are Metal3 lines across the whole cell, over the devices, each at
+the same height in both halves.
 
-Drains and sources of each row are wired on Metal1 into a channel of
-horizontal Metal2 tracks on the outer side of the row, and gates into a
-channel between the rows. Vertical Metal3 straps join the tracks of q, qb,
-qn and qbn. The bit line is a Metal3 line at the right edge of the cell, and
-rst, rstd, wl and wlb are Metal2 tracks across the whole cell.
+N1, N2 and P3 start next to the axis, so the pairs that decide (N1/N4,
+N2/N5, P3/P4) are the devices nearest to it. The fingers of each load are
+folded into two rows, the upper one taking an odd finger, and their gates
+run through both rows as one poly line to a poly bar above; the nl bar lies
+between the rows. Parallel instances in the schematic (such as xmn2a to
+xmn2d) are read as the fingers of one device. A Metal2 spine over the first
+contacts of N1, N2 and P3 carries q (qb in the other half) from the loads up
+to P3. The gates of N1 and P3 are one poly strip, and so are the gates of
+the buffer pair. Two Metal1 lines cross the band: the qb line joins the qb
+spine to the strip of N1 and P3 and to the qb buffer, and the q line one
+level higher joins the q spine to the strip of N4 and P4 and to the q
+buffer. Each storage node thus reaches one gate strip at the lower level and
+one at the upper.
+
+The bit-line gate (NT, PT) sits in the qb half, passing qbn. Its mirror
+image in the q half is a dummy pair of the same size with drain and source
+on qn. The dummy gates are tied to qn as well: the LVS of signoff drops a
+dummy only when drain, gate and source share one net, and with the gates on
+vss and vddi it reported one NMOS and one PMOS more in the layout than in the
+schematic and an unmatched qn. A Metal3 stub on qn mirrors the bit-line stub
+that joins the bit-line gate to the axis.
 
 2 Matching
 ==========
 
-The q half is drawn on the left of the cell axis, and the qb half is its
-mirror image, so every matched pair (P1/P2, P3/P4, N1/N4, N2/N5, N3/N6 and the
-two output inverters) is one generated device placed twice, with vertical
-gates in both places. q and qb share one track in each channel, q on its own
-half and qb on the other, so that both see the same neighbours. Where q or qb
-reaches a gate in the other half it takes its own short crossing track. The
-two crossing tracks are in opposite order in the NMOS and PMOS gate channels,
-so that q runs next to wlb and qb next to wl. Drawn in the same order in
-both channels, qb carried 0.28 fF more than q, most of it to the word lines,
-and the array's flips at tt were 7.6% instead of 6.5% (array bench, extracted
-cell, mean of seeds 1 to 8). Every
-track of a q-side net is extended to the mirror image of its qb-side twin, so
-the metal on q and qb is equal, and qn carries an open stub that mirrors the
-run of qbn to the bit-line gate. In the drain and source channels the track
-of q lies next to the devices and that of qn beyond nl or pq, which keeps
-the coupling from the inverter outputs back onto the storage nodes low.
-
-The bit-line gate (NT, PT) sits beyond the qb half. It loads only qbn, as in
-the schematic.
-
 The extracted cell gives the wiring capacitances below, summed over every
-coupling that Magic reports (extraction of signoff 1.6c, as used by every
-bench). The largest single terms are q to qb (2.8 fF) and each storage node
-to its own inverter output (2.0 fF), along the Metal3 straps.
+coupling that Magic reports (``signoff extract signoff/puf_tile.toml
+puf_cell``, signoff 1.6c, the layout of the sizes in ip/puf_cell.spice).
+The device junctions and gates are not included.
 
-========  ===============
-Net       Capacitance (fF)
-========  ===============
-q         9.8
-qb        9.8
-qn        5.3
-qbn       6.1
-========  ===============
+========  ===============  =========================================
+Net       Wiring (fF)      Largest couplings (fF)
+========  ===============  =========================================
+q         4.67             vss 1.71, qb 1.17, nl 0.61, vddi 0.54
+qb        4.68             vss 1.83, q 1.17, nlb 0.61, vddi 0.46
+qn        1.51             vss 0.53, vddi 0.37, wl 0.19, q 0.16
+qbn       0.96             bl 0.47, vss 0.16, vddi 0.12, qb 0.07
+========  ===============  =========================================
+
+q and qb differ by 0.01 fF. In the extracted tile of the sign-off run below,
+q and qb of each of the 16 active cells differ by 0.004 to 0.021 fF. qn
+carries 0.55 fF more than qbn: the Metal2 riser that ties the dummy gates
+to qn crosses the wl and wlb lines, while qbn reaches the word lines only
+through the bit-line gate's pads. Each storage node couples to its own
+buffer output by 0.16 fF (q to qn) and 0.07 fF (qb to qbn).
 
 3 Tile
 ======
 
 .. image:: puf_tile.png
 
-puf_tile places the cell 6 by 6, with odd grid rows mirrored about their
-lower edge, so that neighbouring rows share a rail. Grid rows and columns 0
-and 5 are the dummy ring. Metal2 bridges join rst, rstd, wl and wlb between
-neighbouring active cells only. Ring cells hold rst, rstd and wlb at vddi and
-wl at vss: in the side columns through two Metal3 lines that run the full
-height and also join every vddi and vss rail, and in the top and bottom rows
-through short Metal3 ties to the rail of the cell. Two Metal3 spines over the
-first active column join rst and rstd of the four active rows.
+puf_tile places the cell 6 by 6. Odd grid rows are turned by 180 degrees,
+as in "A Design of 2-Stage Voltage Ramp-Up SRAM Physical Unclonable
+Function" (Section II.3), so that the q half changes sides from row to row
+and a gradient across the tile favours q in one row and qb in the next.
+Neighbouring rows share their rails, and the bit lines of each column join
+on the axis. Grid rows and columns 0 and 5 are the dummy ring, in the order
+and with the nets of ip/puf_tile.spice.
 
-The ports of puf_tile are labelled on metal in the top cell, in the order of
-ip/puf_tile.spice.
+Metal3 bridges join rst, rstd, wl and wlb between neighbouring active cells
+only. Over the side columns, two Metal4 lines run the full height: the vddi
+line joins every vddi rail and holds the ring's rst, rstd and wlb high, and
+the vss line joins every vss rail and holds the ring's wl low. The ring
+cells of the top and bottom rows tie their own lines to their rails with
+short Metal4 lines. Two Metal4 spines over the first active column join rst
+and rstd of the four active rows.
 
-==========  =====  =================================================
-Port        Layer  Function
-==========  =====  =================================================
-vddi        M3     Island supply, side-column line
-vss         M3     Ground, side-column line
-rst         M3     Reset of the active cells, spine
-rstd        M3     Delayed reset of the active cells, spine
-wl0 - wl3   M2     Word lines of active rows 0 to 3
-wlb0 - wlb3 M2     Inverted word lines of active rows 0 to 3
-bl0 - bl3   M3     Bit lines of active columns 0 to 3
-==========  =====  =================================================
+The ports of puf_tile are labelled on metal in the top cell, in the order
+of ip/puf_tile.spice.
+
+============  =====  =================================================
+Port          Layer  Function
+============  =====  =================================================
+vddi          M4     Island supply, side-column line
+vss           M4     Ground, side-column line
+rst           M4     Reset of the active cells, spine
+rstd          M4     Delayed reset of the active cells, spine
+wl0 - wl3     M3     Word lines of active rows 0 to 3
+wlb0 - wlb3   M3     Inverted word lines of active rows 0 to 3
+bl0 - bl3     M4     Bit lines of active columns 0 to 3
+============  =====  =================================================
 
 The ring's bit lines (bldl, bldr) are internal.
 
 4 Verification
 ==============
 
-signoff/puf_tile.toml lists puf_cell and puf_tile with their layouts and
-schematics. The kit's KLayout deck finds no error in either, and netgen
-matches both with their schematics. The cell measures 19.7 by 16.5 um and the
-tile 118.0 by 99.2 um.
+The cell pitch is 10.38 by 8.48 um (88.0 um2) and the tile measures 62.28
+by 50.88 um. signoff prints puf_cell.area_um2 = 95.3 um2, the drawn
+bounding box, which includes the half rail below the cell and the n-well
+above the well taps.
 
-The tile_resolved row runs bench/powerup.sp on the extracted tile. A kit PMOS
-header switch from vdda ramps the island with kit MIM decoupling, puf_rstgen
-drives rst and rstd, and the bench prints the active cells left unresolved at
-the end and the mean M2 difference when rstd falls.
+``signoff run signoff/puf_tile.toml -j 2`` ends SIGNOFF PASS: the kit's
+KLayout deck finds no error in either cell, netgen matches both with their
+schematics, and tile_resolved is met. The tile_resolved row runs
+bench/powerup.sp on the extracted tile, with a kit PMOS header from vdda,
+kit MIM decoupling and puf_rstgen driving rst and rstd.
 
-The tile bench of signoff/pufrise.toml (``python3 -m pufrise.tile``) powers
-the extracted tile and then its schematic up in the same deck under the same
-seed, and prints the share of the 16 active cells whose bit differs
-(diff_pct), the mean M2 difference of the extracted tile (dv_m2_mv) and the
-mean shift of the M2 difference from schematic to layout (m2_shift_mv).
-Before simulating, pufrise/netlist.py merges the extracted fingers, matches
-every extracted net to its schematic net by colour refinement of the device
-graph, and writes the devices in the schematic's expansion order, so that
-each device takes its schematic twin's mismatch draw. Ring cells that
-connectivity cannot tell apart (such as the six cells on bldl) take their
-draws in the order of first appearance, which cannot change a result because
-they are connected alike and never evaluate.
-
-The kit's MOS models draw a device's mismatch from another set of random
-numbers when junction areas are given. Both tiles are therefore simulated
-with areas given: the extracted ones, and for the schematic those that the
-model computes for itself (pufrise.netlist.junctions, checked against the
-model on one device of one and of twelve fingers).
-
-The table below gives the results of the drawn tile. tile_resolved comes from
-``signoff run signoff/puf_tile.toml`` and tile_extracted from
-``signoff sim signoff/pufrise.toml tile --corner tt --samples 8``, both on
-the extracted layout of the cell sizes in ip/puf_cell.spice.
-
-================  ==================  ===========================================
+================  ==================  =========================================
 Row               Limit               Result
-================  ==================  ===========================================
+================  ==================  =========================================
 tile_resolved     0 cells             0 at tt, ss_cold and ff_hot, 2 seeds each
-tile_extracted    mean at most 10%    1.6% (0 to 6.25% over seeds 1 to 8), tt
-================  ==================  ===========================================
+tile_extracted    mean at most 10%    not measured, see below
+================  ==================  =========================================
 
-The M2 difference moves by 0.3 to 3.4 mV on average from schematic to layout
-under the same draws, against a spread of 17 to 27 mV. The planted fault
-tests/faults/tile_metal.patch adds a Metal2 line on q alone and must make
-tile_extracted fail.
+The mean M2 difference of the extracted tile in the same run was 5.2 and
+7.9 mV at tt, 4.2 and 4.5 mV at ss_cold and 7.1 and 12.0 mV at ff_hot
+(seeds 1 and 2).
+
+The tile bench of signoff/pufrise.toml (``signoff sim signoff/pufrise.toml
+tile --corner tt --samples 8``) stops on this drawing: pufrise/netlist.py
+counts the two dummies of every cell as devices (648 extracted devices after
+merging fingers, against 576 in the schematic). With the dummies, whose
+drain, gate and source share one net, set aside before matching and written
+after the matched devices, the same run on the extracted layout gives a
+mean diff_pct of 1.6% at tt (0% for six of seeds 1 to 8 and 6.25%, one cell
+of 16, for seeds 7 and 8), an M2 difference of 4.8 to 7.9 mV and a shift
+from schematic to layout of -0.27 to 0.50 mV.
+
+The planted fault tests/faults/tile_metal.patch adds a Metal3 line over the
+q half only, beside rstd and joined to q. It raises the wiring capacitance
+of q from 4.67 to 6.15 fF (1.17 fF to rstd against 0.12 fF on qb), and
+with the same change to the dummies the tile bench gives a mean diff_pct
+of 54.7% (37.5 to 75% over seeds 1 to 8), so tile_extracted fails.
+
+The script was also run on four other size sets, each checked by DRC and
+by LVS against a schematic of the same sizes, and all passed both. Sizes
+are width over length per finger in um; devices not named keep the sizes
+of the first set, which were the schematic's before the loads were
+lengthened (P3, P4 2.4/0.5; N1, N4 0.15/0.3; N3, N6 1/0.3).
+
+=====  =========================================================================================  ===============
+Set    Sizes                                                                                      Pitch (um)
+=====  =========================================================================================  ===============
+1      N2, N5 4 fingers of 0.15/0.3; P1, P2 0.3/2.4                                               10.02 by 8.02
+2      N2, N5 4 fingers of 0.3/0.5; P1, P2 0.3/3                                                  11.22 by 8.02
+3      N2, N5 3 fingers of 0.3/0.4; P1, P2 0.3/1.2                                                7.94 by 8.02
+4      N2, N5 4 fingers of 0.6/0.8; N1, N4 0.3/0.5; N3, N6 1.5/0.5; P1, P2 0.5/1.5; P3, P4 3/0.6  9.18 by 9.08
+=====  =========================================================================================  ===============

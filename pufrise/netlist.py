@@ -334,7 +334,10 @@ def sort(flat, extracted, name):
     """The extracted subcircuit as text, its devices in the order of the
     flattened schematic and its nets under their schematic names."""
     schematic = schematic_devices(flat)
-    devices = merged_devices(extracted.elements)
+    # Dummies with drain, gate and source on one net have no schematic twin.
+    # They follow every matched device, so the matched draws keep their order.
+    dummies = [element for element in extracted.elements if element.is_mos and len(set(element.nets[:3])) == 1]
+    devices = merged_devices([element for element in extracted.elements if not any(element is dummy for dummy in dummies)])
     models = {device.model for device in schematic}
     for element in extracted.elements:
         if element.name[0] == "x" and not element.is_mos and element.model not in models:
@@ -357,6 +360,10 @@ def sort(flat, extracted, name):
             raise NetlistError(f"{device.parts[0].name}: extracted w={twin.width:.4g} l={twin.length:.4g} ng={twin.fingers}, "
                                f"schematic w={device.width:.4g} l={device.length:.4g} ng={device.fingers}")
         lines.append(_device_line(f"x{index}", device, twin, rename))
+    for index, element in enumerate(dummies):
+        nets = " ".join(rename.get(net, net) for net in element.nets)
+        words = element.text.split()
+        lines.append(" ".join([f"xdummy{index}", nets] + words[1 + len(element.nets):]))
     for element in extracted.elements:
         if not element.is_mos:
             nets = " ".join(rename.get(net, net) for net in element.nets)

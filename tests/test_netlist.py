@@ -100,6 +100,27 @@ def test_capacitors_follow_the_devices_renamed(schematic):
     assert sum(line.startswith("x") for line in lines) == 576
 
 
+def test_shorted_dummies_follow_the_matched_devices(schematic):
+    subckts, flat = schematic
+    ports = subckts["puf_tile"].ports
+    expected = devices(netlist.flat_text(netlist.with_areas(flat), ports, "puf_tile"))
+    lines = extraction_like(flat, ports, capacitor=False).splitlines()
+    dummies = ["xdn xc0_0_qn xc0_0_qn xc0_0_qn vss sg13_lv_nmos w=0.15u l=0.13u",
+               "xdp xc0_0_qn xc0_0_qn xc0_0_qn vddi sg13_lv_pmos w=0.15u l=0.13u"]
+    text = "\n".join([lines[0], dummies[0], *lines[1:3], dummies[1], *lines[3:]]) + "\n"
+    found = devices(netlist.sort(flat, netlist.parse(text)["puf_tile"], "puf_tile"))
+    assert found[:len(expected)] == expected
+    assert [device[0][:3] for device in found[len(expected):]] == [("xc0_0_qn",) * 3] * 2
+
+
+def test_dummy_with_one_open_terminal_still_raises(schematic):
+    subckts, flat = schematic
+    lines = extraction_like(flat, subckts["puf_tile"].ports, capacitor=False).splitlines()
+    stray = "xdn xc0_0_qn vss xc0_0_qn vss sg13_lv_nmos w=0.15u l=0.13u"
+    with pytest.raises(netlist.NetlistError):
+        netlist.sort(flat, netlist.parse("\n".join([lines[0], stray, *lines[1:]]) + "\n")["puf_tile"], "puf_tile")
+
+
 def broken(flat, ports, change):
     lines = extraction_like(flat, ports).splitlines()
     return change(lines)
