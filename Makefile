@@ -13,6 +13,8 @@ KEY_RUN  := build/signoff/pufrise.sim.macro/spec/macro/tt_sample_1
 BENCH    ?=
 CORNER   ?= tt
 JOBS     ?= 2
+SEED     ?= 1
+CHECK    := build/model_check
 
 # recorded runs, outside CI
 EXP           ?= build/exp
@@ -27,6 +29,9 @@ PASSIVES      := ss_cold_bcs,ff_hot_wcs
 LOGIC_LOW     := ff_hot_vddd_low,ss_cold_vddd_low
 LOGIC_HIGH    := ff_hot_vddd_high,ss_cold_vddd_high
 MACRO_CORNERS ?= $(LOGIC_LOW),$(LOGIC_HIGH)
+PAIRED        := build/paired
+PAIRED_CORNERS ?= tt,ss_cold
+SENS_CAPS     := build/sensitivity/caps
 TIMED         =  TIMEFORMAT="$@ $$bench: %R s wall, %U s user, %S s system"; time
 # mean of every figure over the seeds of one run folder
 MEANS         =  awk '{ sum[$$1] += $$3; count[$$1]++ } END { for (name in sum) printf "%-26s %10.4g\n", name, sum[name] / count[name] }'
@@ -37,7 +42,7 @@ SAMPLED  := $(sort $(shell awk '/^\[/ { if (sampled && bench) print bench; sampl
               $$1 == "samples" { sampled = 1 } \
               END { if (sampled && bench) print bench }' signoff/*.toml))
 
-.PHONY: all help synth layout pictures key sim model sensitivity crossings crossings-macro remanence grid wake-wave plots test pytest logic flow signoff clean
+.PHONY: all help synth layout pictures key sim model model-check sensitivity sensitivity-caps crossings crossings-macro remanence grid paired wake-wave plots test pytest logic flow signoff clean
 
 all: synth layout
 
@@ -46,11 +51,14 @@ help:
 	@echo "make key                       one wake cycle of the whole macro at tt, prints the key"
 	@echo "make sim BENCH=name CORNER=tt  one bench at one corner (--samples 2 where rows are sampled)"
 	@echo "make model JOBS=3              model against the transistors: bits and wake time at tt, seeds 1 and 2"
+	@echo "make model-check SEED=1        model bits against the transistors at tt, one seed, failing below the bits row"
 	@echo "make sensitivity CORNER=tt     mismatch weights of puf_cell at enrollment and the four extremes"
+	@echo "make sensitivity-caps CORNER=tt  the same with the extracted cell's capacitors on the schematic's devices"
 	@echo "make crossings JOBS=3          block benches at the crossing corners, recorded in build/crossings"
 	@echo "make crossings-macro JOBS=3    whole macro with vddd 0.24 V below and above vdda (MACRO_CORNERS=...)"
 	@echo "make remanence JOBS=3          second wake of the array after each off time, ss_cold, seeds 1 and 2"
 	@echo "make grid JOBS=3               flips over the 3 by 3 supply and temperature grid, tt, seeds 1 to 8"
+	@echo "make paired JOBS=3             drawn array with and without its extracted capacitors, tt and ss_cold, seeds 1 to 8"
 	@echo "make wake-wave                 whole macro at tt with the wake nodes saved, table in build/wake"
 	@echo "make plots                     datasheet plots in doc/ from the recorded runs and build/wake"
 	@echo "make test                      pytest, the directed sequencer test and every signoff run"
@@ -77,7 +85,7 @@ $(SYNTH): rtl/pufrise_seq.sv synth/pufrise_seq.ys $(wildcard synth/*.py)
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/puf_tile.tcl
+$(LAYOUT) &: layout/puf_tile.tcl ip/puf_cell.spice
 	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/puf_tile.tcl < /dev/null > build/layout.log 2>&1 && test -s build/layout/puf_tile.gds || { tail -20 build/layout.log; exit 1; }
 	@tail -1 build/layout.log
@@ -114,11 +122,32 @@ model: $(SYNTH) $(LAYOUT)
 	$(SIGNOFF) sim signoff/pufrise.toml model --corner tt --samples 2 -j $(JOBS)
 	$(SIGNOFF) sim signoff/pufrise.toml model_timing --corner tt --samples 2 -j $(JOBS)
 
+# One seed outside signoff sim, which runs two seeds or none. The extracted
+# cell comes from signoff extract, and the check fails listing the cells whose
+# model bit is not the transistor bit.
+model-check: $(LAYOUT)
+	rm -rf $(CHECK) && mkdir -p $(CHECK)
+	$(SIGNOFF) extract signoff/pufrise.toml puf_cell --to $(CHECK)/extracted --out $(CHECK)/signoff > $(CHECK)/extract.log 2>&1 || { cat $(CHECK)/extract.log; exit 1; }
+	$(PYTHON) -m pufrise.model --seed $(SEED) --cell $(CHECK)/extracted/puf_cell.spice --out $(CHECK)
+
 # The weights come from altering the schematic's devices by name, so the
 # drawn cell is left out.
 sensitivity:
 	$(SIGNOFF) sim signoff/pufrise.toml sensitivity --corner $(CORNER) --schematic --out build/sensitivity/$(CORNER)
 	@cat build/sensitivity/$(CORNER)/spec/sensitivity/$(CORNER)/sensitivity.txt
+
+# The same bench on the schematic's devices with every capacitor of the
+# extracted cell added inside puf_cell. The extracted nets carry the
+# schematic's names, so the devices keep their names for the perturbations.
+sensitivity-caps: $(LAYOUT)
+	rm -rf $(SENS_CAPS) && mkdir -p $(SENS_CAPS)
+	$(SIGNOFF) extract signoff/pufrise.toml puf_cell --to $(SENS_CAPS)/extracted --out $(SENS_CAPS)/signoff > $(SENS_CAPS)/extract.log 2>&1 || { cat $(SENS_CAPS)/extract.log; exit 1; }
+	test $$(grep -c '^C' $(SENS_CAPS)/extracted/puf_cell.spice) -gt 0
+	{ sed '/^\.ends/,$$d' ip/puf_cell.spice; echo '* capacitors of the extracted cell'; grep '^C' $(SENS_CAPS)/extracted/puf_cell.spice; echo '.ends puf_cell'; } > $(SENS_CAPS)/puf_cell.spice
+	sed 's|^layout = "build/layout/puf_cell.gds"|schematic = "$(SENS_CAPS)/puf_cell.spice"|' signoff/pufrise.toml > $(SENS_CAPS)/pufrise.toml
+	grep -q '$(SENS_CAPS)/puf_cell.spice' $(SENS_CAPS)/pufrise.toml
+	$(SIGNOFF) sim $(SENS_CAPS)/pufrise.toml sensitivity --corner $(CORNER) --schematic --out $(SENS_CAPS)/$(CORNER)
+	@cat $(SENS_CAPS)/$(CORNER)/spec/sensitivity/$(CORNER)/sensitivity.txt
 
 # ----------------------------------------------------------------------------
 # Recorded runs
@@ -165,6 +194,24 @@ grid: $(LAYOUT)
 	! grep -q "not measured" build/grid.txt
 	@echo "== means over the seeds"
 	@cat build/grid/spec/array/*/post.log | $(MEANS) | sort
+
+# The drawn array with and without its extracted capacitors. Both variants
+# simulate the same extracted cell netlist as the schematic, so every device
+# keeps its place in the netlist and draws the same mismatch.
+paired: $(LAYOUT)
+	rm -rf $(PAIRED) && mkdir -p $(PAIRED)/with $(PAIRED)/without
+	$(SIGNOFF) extract signoff/pufrise.toml puf_cell --to $(PAIRED)/with --out $(PAIRED)/extract > $(PAIRED)/extract.log 2>&1 || { cat $(PAIRED)/extract.log; exit 1; }
+	grep -v '^C' $(PAIRED)/with/puf_cell.spice > $(PAIRED)/without/puf_cell.spice
+	test $$(grep -c '^C' $(PAIRED)/with/puf_cell.spice) -gt 0
+	@for variant in with without; do \
+	  sed 's|^layout = "build/layout/puf_cell.gds"|schematic = "$(PAIRED)/'$$variant'/puf_cell.spice"|' signoff/pufrise.toml > $(PAIRED)/$$variant.toml; \
+	  grep -q '$(PAIRED)/'$$variant'/puf_cell.spice' $(PAIRED)/$$variant.toml || exit 1; \
+	  bench=array; { $(TIMED) $(SIGNOFF) sim $(PAIRED)/$$variant.toml array --corner $(PAIRED_CORNERS) --schematic --samples 8 -j $(JOBS) --out $(PAIRED)/$$variant/run; } \
+	    > $(PAIRED)/$$variant.txt 2>&1; \
+	  echo "== $$variant"; grep -E "^row |wall" $(PAIRED)/$$variant.txt; \
+	  ! grep -q "not measured" $(PAIRED)/$$variant.txt || exit 1; \
+	done
+	$(PYTHON) -m pufrise.paired $(PAIRED)/with/run $(PAIRED)/without/run
 
 # ----------------------------------------------------------------------------
 # Datasheet waveform and plots

@@ -11,7 +11,9 @@ whole macro, one wake, evaluate, read-out and power-down cycle
 * The bench keeps the configured gear integration at reltol 1e-4 and 1 ns
 * steps at most. Every looser setting tried stopped at some corner, trtol 2
 * at reltol 1e-3 as well once the sequencer was synthesised again (pufrise
-* design failures, Sections 4.5, 4.11 to 4.17).
+* design failures, Sections 4.5, 4.11 to 4.17). KLU replaces the default
+* sparse solver; the deck has no .noise, which KLU breaks.
+.option klu
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and host
@@ -20,6 +22,10 @@ whole macro, one wake, evaluate, read-out and power-down cycle
 * rst_n is released at 5 ns. After two clocks of synchronisation and eight of
 * DOWN the sequencer takes a wake first sampled at 170 ns, so the wake at
 * 185 ns leaves one clock of margin.
+* clk is driven by the ideal host_clock, which takes fewer time points at
+* each edge than the buffer pair, held at rest on clk_held. No series
+* resistance is added, because the pin drives only the clock inputs of the
+* sequencer's standard cells.
 
 vdda   vdda   0  {vdd}
 vddd   vddd   0  {vddd}
@@ -27,7 +33,8 @@ vbias  vbias  0  {vdd}
 vbref  vbref  0  {vdd}
 
 xbias  ibias  vbias  vbref  bias_source
-xhost  vddd  clk  rst_n  wake  key  key_valid  busy  fault  host_logic  t_reset=5n  t_wake=185n
+xhost  vddd  clk_held  rst_n  wake  key  key_valid  busy  fault  host_logic  t_reset=5n  t_wake=185n  buffered=0
+xclock clk  host_clock
 
 xdut   vdda  vddd  0  ibias  clk  rst_n  wake  key  key_valid  busy  fault  pufrise
 

@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,13 @@ TOP_SV = ROOT / "bench" / "model_wake.sv"
 MODEL_SV = ROOT / "model" / "pufrise_analog.sv"
 SEQUENCER_SV = ROOT / "rtl" / "pufrise_seq.sv"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_SPICE = "ihp-sg13g2/libs.tech/ngspice"
+CONFIG = ROOT / "signoff" / "pufrise.toml"
+LIMITS = ROOT / "signoff" / "pufrise.limits.toml"
+SCHEMATIC = ROOT / "ip" / "{cell}.spice"
+LEAVES = ["puf_header", "puf_pgood", "puf_rstgen", "puf_colmux", "puf_latch"]
+CHECK_CORNER = "tt"
+BITS_ROW = "model_bits"
 
 ROWS = 8
 CELLS = post.CELLS
@@ -474,9 +482,134 @@ def write_offsets(path, offsets):
     Path(path).write_text("".join(f"{value:.9e}\n" for value in offsets))
 
 
+def run_seed(folder, header, cells_path, seed, supply):
+    """Transistor runs and the model for one seed: the transistor bits, the
+    model bits and the figures."""
+    result = measure(folder, header, cells_path)
+    write_offsets(folder / "offsets.txt", result["offsets"])
+    model_bits, _ = run_model(folder / "model", {
+        "OFFSET_FILE": str(folder / "offsets.txt"), "NOISE_SIGMA_V": result["sigma_v"],
+        "NOISE_SEED": seed, "VDD_V": supply,
+    })
+    return result["transistors"], model_bits, figures(result, model_bits)
+
+
+def print_figures(numbers):
+    print("note: noise_sigma_mv and noise_unstable_pct are estimates from .noise in M2, not from a transient")
+    for name, number in numbers.items():
+        print(f"{name} = {number:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# One seed outside signoff
+# ----------------------------------------------------------------------------
+# signoff sim runs two seeds or none, so the check writes what signoff gives
+# a command bench itself: the start-up file, a header with the kit's mismatch
+# sections and the seed, and the cells with the extracted puf_cell.
+
+def check_corner(limits, name):
+    corners = [corner for corner in limits.get("corner", []) if corner.get("name") == name]
+    if len(corners) != 1:
+        raise BenchError(f"{LIMITS} has no single corner {name}")
+    return corners[0]
+
+
+def row_minimum(limits, name):
+    rows = [row for row in limits.get("spec", []) if row.get("name") == name and "min" in row]
+    if len(rows) != 1:
+        raise BenchError(f"{LIMITS} has no single row {name} with a minimum")
+    return rows[0]["min"]
+
+
+def header_text(corner, options, seed):
+    """The kit's model sections with mismatch, the seed, the temperature and
+    the corner's parameters."""
+    models = Path(os.environ["PDK_ROOT"]) / KIT_SPICE / "models"
+    process = corner["process"]
+    sections = {
+        "MOSlv": f"mos_{process}_mismatch",
+        "MOShv": f"mos_{process}_mismatch",
+        "RES":   f"res_{corner.get('res', 'typ')}_mismatch",
+        "CAP":   f"cap_{corner.get('cap', 'typ')}_mismatch",
+        "HBT":   f"hbt_{corner.get('hbt', 'typ')}_mismatch",
+        "DIO":   f"dio_{process if process in ('ss', 'ff') else 'tt'}",
+    }
+    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={seed} {options}", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}", *(f".param {name}={value}" for name, value in corner.get("params", {}).items())]
+    return "\n".join(lines) + "\n"
+
+
+def start_up(folder):
+    """A start-up file with one thread and the kit's compiled models, and
+    the environment that makes ngspice read it."""
+    osdi = sorted((Path(os.environ["PDK_ROOT"]) / KIT_SPICE / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError("the kit has no compiled device models")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
+def cells_text(extracted):
+    """The extracted puf_cell and the schematics of the other leaf blocks."""
+    parts = [Path(extracted).read_text()]
+    parts += [Path(str(SCHEMATIC).format(cell=cell)).read_text() for cell in LEAVES]
+    return "\n".join(parts)
+
+
+def differing(model_bits, transistors):
+    """Cells, as row_column, whose model bit is not the transistor bit."""
+    return [(f"{index // ROWS}_{index % ROWS}", int(model_bits[index]), int(transistors[index]))
+            for index in range(CELLS) if model_bits[index] != transistors[index]]
+
+
+def check(seed, extracted, folder):
+    """The model against the transistors at one seed, judged by the bar of
+    the bits row. Returns the exit status."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    limits = tomllib.loads(LIMITS.read_text())
+    corner = check_corner(limits, CHECK_CORNER)
+    least = row_minimum(limits, BITS_ROW)
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    start_up(folder / "spice")
+    header = folder / "header.spice"
+    header.write_text(header_text(corner, options, seed))
+    cells_path = folder / "cells.spice"
+    cells_path.write_text(cells_text(extracted))
+
+    transistors, model_bits, numbers = run_seed(folder, header, cells_path, seed, float(corner["vdd"]))
+    print_figures(numbers)
+    missed = differing(model_bits, transistors)
+    for cell, model_bit, transistor_bit in missed:
+        print(f"cell {cell}: model {model_bit}, transistors {transistor_bit}")
+    matched_bits = numbers["bits_matched"]
+    if matched_bits < least:
+        print(f"model bits differ from the transistors: {matched_bits} of {CELLS} match at seed {seed}, at least {least} needed")
+        return 1
+    print(f"model bits match: {matched_bits} of {CELLS} at seed {seed}, at least {least} needed")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pufrise.model", description="Real-number model against the transistors, one seed")
-    parser.parse_args(argv)
+    parser.add_argument("--seed", type=int, help="run this seed at tt outside signoff and judge it by the bits row")
+    parser.add_argument("--cell", type=Path, help="with --seed: the extracted puf_cell, as signoff extract writes it")
+    parser.add_argument("--out", type=Path, help="with --seed: folder of the runs")
+    args = parser.parse_args(argv)
+    if args.seed is not None:
+        if args.seed < 1 or args.cell is None or args.out is None:
+            parser.error("--seed takes a seed of 1 or more, with --cell and --out")
+        try:
+            return check(args.seed, args.cell, args.out.resolve())
+        except (netlist.NetlistError, dump.DumpError, BenchError, spice.SimulationError, OSError, tomllib.TOMLDecodeError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+
     try:
         header = os.environ["SIGNOFF_HEADER"]
         cells_path = os.environ["SIGNOFF_NETLIST"]
@@ -488,20 +621,12 @@ def main(argv=None):
         return 2
 
     try:
-        result = measure(folder, header, cells_path)
-        write_offsets(folder / "offsets.txt", result["offsets"])
-        model_bits, _ = run_model(folder / "model", {
-            "OFFSET_FILE": str(folder / "offsets.txt"), "NOISE_SIGMA_V": result["sigma_v"],
-            "NOISE_SEED": seed, "VDD_V": supply,
-        })
-        numbers = figures(result, model_bits)
+        _, _, numbers = run_seed(folder, header, cells_path, seed, supply)
     except (netlist.NetlistError, dump.DumpError, BenchError, spice.SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print("note: noise_sigma_mv and noise_unstable_pct are estimates from .noise in M2, not from a transient")
-    for name, number in numbers.items():
-        print(f"{name} = {number:.6g}")
+    print_figures(numbers)
     return 0
 
 

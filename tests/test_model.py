@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -172,6 +173,46 @@ def test_bits_deck_reads_every_row_once(monkeypatch):
     text = model.bits_deck("h", "c")
     assert len(re.findall(r"let level = v\(dout\d\)\[place\]", text)) == 64
     assert text.count("let place") == 8
+
+
+# ----------------------------------------------------------------------------
+# One-seed check
+# ----------------------------------------------------------------------------
+
+def test_check_header_draws_mismatch_at_tt(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    limits = tomllib.loads(model.LIMITS.read_text())
+    text = model.header_text(model.check_corner(limits, "tt"), "method=gear reltol=1e-4", 3)
+    lines = text.splitlines()
+    assert ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch" in lines
+    assert ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch" in lines
+    assert ".option seed=3 method=gear reltol=1e-4" in lines
+    assert lines[-3:] == [".temp 27", ".param vdd=1.2", ".param vddd=1.2"]
+
+
+def test_check_takes_the_bar_of_the_bits_row():
+    limits = tomllib.loads(model.LIMITS.read_text())
+    assert model.row_minimum(limits, "model_bits") == 62
+    with pytest.raises(model.BenchError):
+        model.row_minimum(limits, "no_such_row")
+    with pytest.raises(model.BenchError):
+        model.check_corner(limits, "no_such_corner")
+
+
+def test_check_cells_hold_every_leaf(tmp_path):
+    extracted = tmp_path / "puf_cell.spice"
+    extracted.write_text(CELL)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(model.cells_text(extracted))
+    assert set(netlist.read(cells)) >= {"puf_cell", *model.LEAVES}
+
+
+def test_differing_names_row_and_column():
+    transistors = np.zeros(64, dtype=int)
+    model_bits = transistors.copy()
+    model_bits[[3, 17]] = 1
+    assert model.differing(model_bits, transistors) == [("0_3", 1, 0), ("2_1", 1, 0)]
+    assert model.differing(transistors, transistors) == []
 
 
 # ----------------------------------------------------------------------------
