@@ -193,6 +193,73 @@ M2 amplifies what is left. The design has no fix yet. The datasheet asks for
 at least 10 ms between the start of DOWN and the next wake, and a cell that
 empties its storage nodes during DOWN or M1 would remove that limit.
 
+3.11 M2 too slow for the DOWN residue
+-------------------------------------
+
+The cell of 2.4/0.5 um cross-coupled PMOS, 0.3/2.4 um reset pull-ups and four
+load fingers of the N1 geometry ended M2 at ss, 1.08 V, -40 C with 224 mV of
+the 316 mV that DOWN left (schematic, cell bench, nominal models). Its DC
+curves in M2 cross only once (loop gain 0.27 at balance, m2_transfer bench),
+so the schematic cell held no second stable state. The M2 time constant, set
+by the P3 and P4 gates on the opposite storage node and by the triode
+pull-ups that feed the pq nodes, was about a third of the 4.3 ns M2. Shorter
+P3 and P4 (0.13 um) left 6 mV, and 1.2 um pull-ups 0.05 mV, with the same M2.
+
+3.12 Load fingers of the N1 geometry kept a share of the decision
+-----------------------------------------------------------------
+
+Sixteen load fingers of the N1 geometry (0.15/0.3 um) hold the N1 to load
+current ratio near 1:16 at every corner, and with 1.2 um pull-ups and
+2.4/0.13 um P3 and P4 the cell met remanence at every corner with the first
+reset chain. Their summed threshold sigma, a quarter of N1's, still carried
+10 to 19% of the decision, the load switch N3 another 3 to 5% and the P3
+threshold 1 to 4%, each moving with supply and temperature, so the flips
+rose to 7.8% at tt (array bench, schematic, seeds 1 to 8; the sensitivity
+bench predicts 7.4%). The loads went back to 64 times the area of N1.
+
+3.13 Short P3 and long loads turned the decision at the cold extreme
+--------------------------------------------------------------------
+
+Four load fingers of 0.6/1.2 um against N1 at 0.15/0.3 um, with P3 and P4 at
+2.4/0.13 um and the 0.3/2.4 um pull-ups, gave 4.1% flips at tt (array bench,
+schematic, seeds 1 to 8) and 28 mV of remanence at ss_cold. The large load
+gates slowed M2, and the P3 threshold term (3.9 mV sigma at 0.13 um) tripled
+from enrollment to 1.08 V and -40 C (sensitivity bench). The present cell
+keeps these loads, puts P3 and P4 back at 0.5 um (2.0 mV), shortens the
+pull-ups to 1.2 um and lengthens M2 to 7.1 ns at ss_cold with 1.8 um
+capacitors in the reset chain. It meets remanence at every corner, drawn
+and as a schematic.
+
+3.14 Flips at the cold corners with the present cell
+----------------------------------------------------
+
+The present cell reads 3.7% flips at tt and 2.0% at ff_hot (array bench,
+schematic, seeds 1 to 8), but 7.8% at ss_cold and 5.7% at sf_cold, and the
+sensitivity bench predicts 8.0% at ss_cold, most of it at 1.08 V and -40 C.
+There the N1 threshold falls from 86 to 77% of the decision, the load
+threshold rises from 5.5 to 11.3% and the P3 threshold from 1.4 to 4.5%. The
+long load fingers have a threshold and a temperature coefficient of their
+own, so at ss and -40 C their offset, and that of P3, weigh more against
+N1's. Sections 3.11 to 3.14 record the three attempts on this cell (sixteen
+short loads, short P3 with long loads, and the present cell). None met both
+remanence and flips, so the cell that meets remanence with the best flips is
+kept. A load with the N1 threshold behaviour and an area large enough to
+stay under 2% of the decision was not found, and the flips row stands in
+signoff/pending with its best figures.
+
+3.15 Island droop of the present cell at ff_hot
+-----------------------------------------------
+
+The present cell draws 123 to 204 fC from the island at ff_hot (cell bench,
+schematic and drawn), and the drawn array drooped by 9.81 to 10.04% there
+(array bench, seeds 1 to 8), over the island_droop row's 10% in two seeds.
+A decoupling of 7 pF in place of 6 pF lowered the worst seed only to 9.93%,
+so the droop is chiefly the drop across the header while all 64 cells draw
+their M2 current, not the charge of the first nanosecond. The header is now
+44 um wide in place of 40 um, with the 7 pF kept, and the droop is 9.05 to
+9.28% (``signoff sim signoff/pufrise.toml array --corner ff_hot --samples
+8``, drawn cell).
+
 4 Benches
 =========
 
@@ -537,8 +604,9 @@ with q coupled 3.8 fF to qn gave 24.9 mV. The minimum-width devices get
 dogbone contacts, so their junction areas are about twice those that the
 model assumes for a schematic, and each storage node carries about 11 fF of
 extracted capacitance that the schematic has no estimate for. The storage
-nodes therefore start the second wake with 135 mV instead of 93 mV. This is
-open and stands in signoff/pending.
+nodes therefore start the second wake with 135 mV instead of 93 mV. The
+cell of Section 3.13, drawn again by hand (pufrise layout, Section 1),
+meets the row at every corner (pufrise verification records, Section 3).
 
 5.6 Drawn cell flips more than its schematic
 --------------------------------------------
@@ -569,6 +637,30 @@ With the re-sized cell the schematic tile stopped at tt (seed 5) with
 carried its wire load. The gate is now driven through 10 kohm, nearer the
 starved driver of the header than 1 kohm, and a 50 fF gate load passed as
 well. The tile bench then reads 1.6% at tt (mean of 8 seeds).
+
+5.8 Dummy gates on the rails failed LVS
+---------------------------------------
+
+The hand-drawn cell mirrors the bit-line gate on qbn with a dummy pair of
+the same size on qn, so that both buffer outputs carry the same junctions.
+With the dummy gates on vss and vddi, as a dummy is usually tied off, the
+LVS of signoff reported one NMOS and one PMOS more in the layout than in the
+schematic and left qn unmatched: it drops a device only when its drain, gate
+and source share one net. The dummy gates are now tied to qn, which adds
+their gate capacitance to qn as the bit-line gate's channel adds to qbn, and
+both cells match.
+
+5.9 Shorted dummies stopped the tile bench
+------------------------------------------
+
+The tile bench sorts the extracted devices into the schematic's order, so
+that both draw the same mismatch (Section 5.2). With the dummies of Section
+5.8 the extracted tile held 648 devices after merging fingers against 576
+in the schematic, and the sort stopped. pufrise/netlist.py now sets aside
+every device whose drain, gate and source share one net and writes it after
+the matched devices, so the matched devices keep their draws. A dummy with
+one terminal on another net still stops the sort, as any unmatched device
+does.
 
 6 Model
 =======

@@ -130,27 +130,27 @@ kit MIM decoupling and puf_rstgen driving rst and rstd.
 Row               Limit               Result
 ================  ==================  =========================================
 tile_resolved     0 cells             0 at tt, ss_cold and ff_hot, 2 seeds each
-tile_extracted    mean at most 10%    not measured, see below
+tile_extracted    mean at most 10%    1.56% at tt, mean of 8 seeds
 ================  ==================  =========================================
 
 The mean M2 difference of the extracted tile in the same run was 5.2 and
 7.9 mV at tt, 4.2 and 4.5 mV at ss_cold and 7.1 and 12.0 mV at ff_hot
 (seeds 1 and 2).
 
-The tile bench of signoff/pufrise.toml (``signoff sim signoff/pufrise.toml
-tile --corner tt --samples 8``) stops on this drawing: pufrise/netlist.py
-counts the two dummies of every cell as devices (648 extracted devices after
-merging fingers, against 576 in the schematic). With the dummies, whose
-drain, gate and source share one net, set aside before matching and written
-after the matched devices, the same run on the extracted layout gives a
-mean diff_pct of 1.6% at tt (0% for six of seeds 1 to 8 and 6.25%, one cell
-of 16, for seeds 7 and 8), an M2 difference of 4.8 to 7.9 mV and a shift
-from schematic to layout of -0.27 to 0.50 mV.
+tile_extracted is a row of signoff/pufrise.toml, whose tile bench powers the
+extracted tile and its schematic under the same draws. ``signoff sim
+signoff/pufrise.toml tile --corner tt --samples 8 -j 1`` on this drawing
+gives a mean diff_pct of 1.56% (0% for six of seeds 1 to 8 and 6.25%, one
+cell of 16, for the other two), an M2 difference of 4.8 to 7.9 mV and a
+shift from schematic to layout of -0.27 to 0.50 mV. The extracted tile holds
+two dummies a cell, whose drain, gate and source share one net, and
+pufrise/netlist.py writes them after the matched devices, so the matched
+devices keep the schematic's draws (pufrise design failures, Section 5.9).
 
 The planted fault tests/faults/tile_metal.patch adds a Metal3 line over the
 q half only, beside rstd and joined to q. It raises the wiring capacitance
 of q from 4.67 to 6.15 fF (1.17 fF to rstd against 0.12 fF on qb), and
-with the same change to the dummies the tile bench gives a mean diff_pct
+with the dummies set aside as above the tile bench gives a mean diff_pct
 of 54.7% (37.5 to 75% over seeds 1 to 8), so tile_extracted fails.
 
 The script was also run on four other size sets, each checked by DRC and

@@ -9,14 +9,22 @@ The runs in this document are made outside CI by make targets and are
 recorded here rather than gated. They take the benches of the sign-off
 configuration to the crossings of the specification's ranges, measure how
 long the whole array keeps its previous state between wakes, and sweep the
-flips over the full grid of supply and temperature.
+flips over the full grid of supply and temperature, and compare the drawn
+array with and without its extracted capacitors under the same draws.
+
+Sections 3, 4 and 6 come from the present cell (0.6/1.2 um load fingers,
+1.2 um reset pull-ups, hand-drawn at 88 um2). Section 2 comes from the
+previous cell and drawing and the header of 40 um, and was not run again on
+the present cell.
 
 Every run is a ``signoff sim`` of the benches that CI runs. Each bench that
 holds puf_cell (cell, array, chips, sleep, remanence and macro) simulates
 the extracted cell, because puf_cell has a layout key in
 signoff/pufrise.toml. The header, power-good, reset generator, column mux and
 latch are their schematics, and the sequencer and the bench logic are kit
-standard cells. No run in this document used ``--schematic``. Mismatch
+standard cells. Only the paired run of Section 6 uses ``--schematic``, to
+put the extracted netlist, with and without its capacitors, in place of the
+schematic. Mismatch
 samples take signoff's fixed seeds, seed n for sample n with ``--seed`` left
 at 0, so "seeds 1 and 2" are the runs named sample_1 and sample_2.
 
@@ -32,10 +40,13 @@ make crossings         header, cell, sleep, array and chips at the          126.
                        crossings (Section 2)
 make crossings-macro   whole macro at the vddd crossings, run here at       79.0
                        tt_hot_vddd_low only (Section 2.8)
-make remanence         remanence bench at ss_cold, seeds 1 and 2            45.1
+make remanence         remanence bench at ss_cold, seeds 1 and 2            38.4
                        (Section 3)
-make grid              array bench with grid = 1 at tt, seeds 1 to 8        49.7
+make grid              array bench with grid = 1 at tt, seeds 1 to 8        27.5
                        (Section 4)
+make paired            array bench on the extracted cell with and without   66.5
+                       its capacitors, tt and ss_cold, seeds 1 to 8
+                       (Section 6)
 =====================  ===================================================  ==============
 
 Each target takes ``JOBS=N`` for the number of ngspice runs at once.
@@ -331,9 +342,10 @@ macro    tt_hot_vddd_low              energy 35.85 and 35.50 pJ against the 30 p
 
 The cells start a wake from whatever their storage nodes still hold. While
 the island is clamped, rstd is at ground and the diode loads are cut, so the
-storage nodes discharge only by leakage, and M1 and M2 do not erase what
-is left (pufrise design failures, Section 3.9). The remanence bench measures the off time after which a wake no longer
-repeats the previous key.
+storage nodes discharge only by leakage, and M2 must erase what is left
+(pufrise design failures, Sections 3.10 and 3.11). The remanence bench
+measures how much of a forced previous state a second wake keeps, over off
+times from the sequencer's shortest to 100 ms.
 
 3.1 Bench
 ---------
@@ -373,39 +385,41 @@ The bench prints, for each off time:
 3.2 Results
 -----------
 
-``make remanence JOBS=1``, which runs ``signoff sim signoff/pufrise.toml
-remanence --corner ss_cold --samples 2 -j 1 --out build/remanence``, gave the
+``make remanence JOBS=2``, which runs ``signoff sim signoff/pufrise.toml
+remanence --corner ss_cold --samples 2 -j 2 --out build/remanence``, gave the
 figures below at ss_cold (ss, 1.08 V, -40 C, wcs passives) with seeds 1 and 2
-on the extracted puf_cell.
+on the extracted puf_cell of the present drawing (2026-12-24, 38.4 CPU
+minutes, 19.4 minutes of wall time with other runs on the machine).
 
 ==========  ===================  ===================  ===================  ===================
 Off time    Repeated (%)         Repeated (%)         Residue (mV)         Residue (mV)
             seed 1               seed 2               seed 1               seed 2
 ==========  ===================  ===================  ===================  ===================
-200 ns      89.1                 100                  268.1                340.0
-1 ms        25.0                 17.2                 31.1                 33.7
-2 ms        10.9                 6.3                  15.2                 18.5
-5 ms        6.3                  1.6                  6.0                  7.5
-10 ms       0                    0                    9.9                  6.3
-100 ms      0                    0                    0.00002              0.00001
+200 ns      1.56                 0                    0.040                0.031
+1 ms        1.56                 0                    0.00006              0.0001
+2 ms        1.56                 0                    0.00001              -0.00004
+5 ms        1.56                 0                    0.000001             0.00003
+10 ms       1.56                 0                    -0.000002            0.0004
+100 ms      1.56                 0                    0.00000009           -0.00000005
 ==========  ===================  ===================  ===================  ===================
 
-The fresh responses have weights of 45.3% (seed 1) and 67.2% (seed 2) and a
-mean M2 difference of 31.0 and 43.6 mV. They equal bit for bit the cold_low
-pass of the array bench at ss_cold under the same seeds, whose M2
-differences they follow with a correlation of 0.999, so the forcing switches
-leave the draws and the decision of the cells unchanged.
+A wake as prompt as the sequencer allows, 200 ns after DOWN raised rst,
+keeps 0.040 and 0.031 mV of the forced state in its M2 difference, against
+the 1 mV of the remanence row, where the previous cell kept 268 and 340 mV
+and repeated 89 and 100% of the forced bits. Seed 2 repeats no forced bit
+at any off time, so its independent_off_ms is the shortest swept off time,
+0.0002 ms. In seed 1 one cell of 64 (1.56%) takes the forced state against
+its fresh bit at every off time, 100 ms included, where the residue is
+below 0.0000001 mV, so it is not kept by the residue: its fresh power-up,
+which starts from an operating point, and its wakes from a clamped island
+decide it differently. The bench therefore prints no independent_off_ms for
+seed 1, since every swept off time repeats that bit.
 
-At ss_cold a wake gives a response independent of the previous one only
-when at least 10 ms have passed since the previous DOWN began. A wake as
-prompt as the sequencer allows (200 ns) repeats 89 and 100% of the forced
-bits, so it returns the previous key whatever the mismatch, and between 1 and
-5 ms part of the key still follows the residue. The mean residue of seed 1
-is 9.9 mV at 10 ms against 6.0 mV at 5 ms. This was not examined further,
-and no bit repeats at 10 ms in either seed. The other corners were not run.
-Leakage is far higher at 125 C, so the off time found at -40 C is expected
-to bound them, but that is not shown here.
-
+The fresh responses have weights of 50.0% (seed 1) and 48.4% (seed 2) and a
+mean M2 difference of 4.83 and 4.47 mV. Only ss_cold was run. It is the
+corner where the previous cell kept the most, and the cell bench's
+remanence row, which CI runs at every corner with the nominal models, holds
+the other corners.
 
 4 Flips over the supply and temperature grid
 ============================================
@@ -437,41 +451,36 @@ present:
 
 ``make grid JOBS=2``, which runs ``signoff sim signoff/pufrise.toml array
 --corner tt --samples 8 --at grid=1 -j 2 --out build/grid``, gave the figures
-below at tt with seeds 1 to 8 on the extracted puf_cell. Each value is the
-share of the 64 bits that differ from that seed's enrollment.
+below at tt with seeds 1 to 8 on the extracted puf_cell of the present
+drawing (2026-12-24, 27.5 CPU minutes, 13.9 minutes of wall time). Each value
+is the share of the 64 bits that differ from that seed's enrollment.
 
 ======  =====  =====  =====  =====  =====  =====  =====  =====  ========  ==========
 Seed    1.08   1.2    1.32   1.08   1.32   1.08   1.2    1.32   Extremes  Inner only
         -40    -40    -40    27     27     125    125    125
 ======  =====  =====  =====  =====  =====  =====  =====  =====  ========  ==========
-1       3.13   0      0      0      1.56   4.69   6.25   9.38   12.50     0
-2       3.13   0      1.56   1.56   3.13   7.81   7.81   7.81   10.94     0
-3       3.13   1.56   1.56   1.56   0      0      0      0      3.13      0
-4       1.56   0      0      0      1.56   1.56   1.56   1.56   3.13      0
-5       3.13   1.56   1.56   1.56   3.13   6.25   7.81   10.94  14.06     0
-6       0      0      0      0      0      0      0      0      0         0
-7       4.69   1.56   0      3.13   1.56   6.25   7.81   6.25   10.94     0
-8       3.13   1.56   1.56   0      3.13   3.13   3.13   4.69   7.81      0
-Mean    2.73   0.78   0.78   0.98   1.76   3.71   4.30   5.08   7.81      0
+1       4.69   1.56   1.56   1.56   1.56   1.56   3.13   3.13   7.81      0
+2       1.56   1.56   1.56   0      0      3.13   4.69   4.69   7.81      0
+3       1.56   1.56   0      0      0      0      0      0      1.56      0
+4       3.13   0      0      1.56   0      0      0      0      3.13      0
+5       1.56   3.13   1.56   0      0      0      0      1.56   4.69      0
+6       6.25   3.13   1.56   3.13   1.56   1.56   1.56   1.56   7.81      0
+7       0      0      0      0      1.56   1.56   1.56   3.13   3.13      0
+8       3.13   0      6.25   1.56   3.13   3.13   3.13   4.69   9.38      0
+Mean    2.73   1.37   1.56   0.98   0.98   1.37   1.76   2.34   5.66      0
 ======  =====  =====  =====  =====  =====  =====  =====  =====  ========  ==========
 
 The column heads give the supply in V over the temperature in C. The grid
-as a whole flips 7.81% of the bits (mean of the 8 seeds), the same as the
+as a whole flips 5.66% of the bits (mean of the 8 seeds), the same as the
 four extremes alone, and no bit of any seed flips at an inner point without
-also flipping at one of the extremes. The four extremes therefore bound the
-flips figure at tt. A single inner point can flip more bits than each
-extreme on its own: hot_mid flips 7.81% in seed 7 against 6.25% at both hot
-extremes, so a figure taken at one extreme is not a bound for one inner
-point. Most flips come at 125 C at every supply, and at -40 C the low supply
-flips most. Only tt was run, and the mean of 7.81% misses the 5% of the
-flips row, as the gated bench does at every corner.
-
-The grid was run on the cell as it was drawn before its q and qb crossing
-tracks were balanced against the word lines (pufrise design failures,
-Section 5.6). Its first five passes give 7.81% at tt, where the gated bench
-on the cell as drawn now gives 6.45% (mean of 8 seeds, ``signoff sim
-signoff/pufrise.toml array --corner tt --samples 8``, 2026-12-24). The grid
-has not been run again on the present drawing.
+also flipping at one of the extremes, so the four extremes bound the flips
+figure at tt on these seeds. The cold, low supply flips most (2.73%), then
+the hot, high supply (2.34%). The mean of 5.66% misses the 5% of the flips
+row. The schematic of the same cell gave 3.71% at tt on the same seeds
+(pufrise design failures, Section 3.14), but that comparison is not under
+the same draws; Section 6 compares the drawn array with and without its
+extracted capacitors under the same draws. The previous cell gave 7.81%
+here.
 
 5 Run time
 ==========
@@ -491,8 +500,11 @@ array at two crossings, seeds 1, 2                 2    10.2         5.3
 chips at six crossings, seeds 1, 2                 2    75.4         40.3
 make crossings, total of the five above                 126.7
 make crossings-macro, tt_hot_vddd_low, seeds 1, 2  2    79.0         39.8
-make remanence, seeds 1 and 2                      1    45.1         48.3
-make grid, seeds 1 to 8                            2    49.7         25.6
+make remanence, seeds 1 and 2, previous cell      1    45.1         48.3
+make grid, seeds 1 to 8, previous cell             2    49.7         25.6
+make remanence, seeds 1 and 2, present cell        2    38.4         19.4
+make grid, seeds 1 to 8, present cell              2    27.5         13.9
+make paired, tt and ss_cold, seeds 1 to 8, both    4    66.5         17.1
 cell at ss_cold and ff_hot, for comparison         1    4.9          5.2
 array at ss_cold and ff_hot, for comparison        1    13.6         13.6
 sleep deck at ss_cold_bcs with reltol 1e-4         1    14.8         15.1
@@ -501,3 +513,77 @@ macro deck of seed 1, vddd at 1.32 V               1    33.6         33.7
 
 The five crossing benches were run one at a time with the commands that
 ``make crossings`` runs.
+
+6 Drawn array with and without its extracted capacitors
+=======================================================
+
+The drawn and the schematic cell hold different devices (the extracted cell
+has its junction areas, its fingers merged and two dummies), so the kit
+draws their mismatch from other random numbers and the two arrays cannot be
+compared seed by seed (pufrise design failures, Sections 4.7 and 5.6). The
+paired run compares the drawn array with itself instead: the extracted
+netlist of puf_cell once as extracted and once with every capacitor line
+removed. Both variants keep every device, with the same parameters and in
+the same order, so each seed draws the same mismatch in both, and what
+differs is the wiring capacitance alone.
+
+6.1 Bench
+---------
+
+``make paired JOBS=4`` extracts puf_cell with ``signoff extract``, writes
+the extracted netlist with and without its 80 capacitor lines, and runs for
+each the array bench through a copy of signoff/pufrise.toml whose puf_cell
+entry names that netlist as its schematic: ``signoff sim
+build/paired/VARIANT.toml array --corner tt,ss_cold --schematic --samples 8
+-j 4``. pufrise/paired.py then compares the two runs of each seed:
+
+- enroll_diff_pct, the share of the 64 enrolled bits that differ between
+  the variants,
+- any_diff_pct, the share of bits that differ between the variants at
+  enrollment or at any of the four extremes,
+- flips_first_pct and flips_second_pct, the flips figure of each variant,
+- m2_shift_mv, the mean over the 64 cells of the enrolled M2 difference with
+  the capacitors less that without them.
+
+6.2 Results
+-----------
+
+The run of 2026-12-24 on the present drawing gave the figures below (drawn
+cell, extracted netlist, 66.5 CPU minutes).
+
+================  ==============  ============  =============  ================  ==============
+Run               Enrolled bits   Any pass      Flips (%)      Flips (%)         M2 shift (mV)
+                  differing (%)   differing     with           without
+                                  (%)           capacitors     capacitors
+================  ==============  ============  =============  ================  ==============
+tt, seed 1        1.56            1.56          7.81           7.81              -0.016
+tt, seed 2        3.13            7.81          7.81           12.50             -0.091
+tt, seed 3        0               1.56          1.56           3.13              0.298
+tt, seed 4        0               0             3.13           3.13              -0.051
+tt, seed 5        1.56            4.69          4.69           7.81              0.069
+tt, seed 6        1.56            1.56          7.81           7.81              0.311
+tt, seed 7        0               3.13          3.13           3.13              0.115
+tt, seed 8        6.25            6.25          9.38           9.38              0.254
+tt, mean          1.76            3.32          5.66           6.84              0.111
+ss_cold, seed 1   0               6.25          4.69           3.13              -0.102
+ss_cold, seed 2   0               6.25          12.50          12.50             0.269
+ss_cold, seed 3   0               6.25          4.69           4.69              -0.254
+ss_cold, seed 4   0               10.94         9.38           14.06             0.136
+ss_cold, seed 5   0               9.38          12.50          10.94             0.050
+ss_cold, seed 6   0               4.69          9.38           10.94             -0.176
+ss_cold, seed 7   3.13            3.13          6.25           6.25              -0.924
+ss_cold, seed 8   0               4.69          7.81           6.25              -0.199
+ss_cold, mean     0.39            6.45          8.40           8.59              -0.150
+================  ==============  ============  =============  ================  ==============
+
+The extracted capacitors change the flips of the drawn array little: 5.66%
+with them and 6.84% without at tt, 8.40 and 8.59% at ss_cold (means of the 8
+seeds), and the mean M2 difference moves by 0.11 and -0.15 mV, against a
+mean M2 difference of 6.8 mV at tt (Section 4.2, mean of the 8 seeds). They change the enrolled bit of 1.8% of the cells at
+tt and 0.4% at ss_cold. The drawn array's excess over the schematic's 3.7%
+at tt and 7.8% at ss_cold (pufrise design failures, Section 3.14) is
+therefore not the work of the wiring capacitance, which on its own lowers
+the flips slightly. What remains between the two are the draws themselves
+and the extracted devices' junction areas, which the kit's mismatch model
+does not separate. The row's 5% is missed with and without the capacitors
+at both corners.
