@@ -9,7 +9,8 @@ The plan of the macro was reviewed before design by reviewers who had only the
 specification, the locked limits and the plan. Each finding below is a case
 that was shown to fail, with the fix that the design carries and the test or
 run that covers it. No limit of the specification was eased. A second review of
-the plan added case SR-1, and the review of the first cut added the R2 cases.
+the plan added case SR-1, the review of the first cut added the R2 cases, and
+the review of the drawn cell and the built macro added the R3 cases.
 
 2 Findings
 ==========
@@ -248,3 +249,94 @@ that is not built yet, which stands in ``signoff/pending``.
        CORNER=name`` runs one bench through ``signoff sim``, with two
        samples where the bench has sampled rows.
      - Covered now: both targets.
+   * - R3-1
+     - The re-sized cell kept its previous state through M2. At ss_cold the
+       drawn cell entered M2 with q - qb near 0.3 V and left it with 0.38 V,
+       so a prompt second wake repeated the last key, and the datasheet
+       asked for an off time of 10 ms that the wake row rules out.
+     - high
+     - The schematic's M2 curves cross once (m2_transfer bench), so the
+       residue was kept by a slow M2, not by a second stable state. The
+       reset pull-ups are 1.2 um long, the loads are four 0.6/1.2 um fingers
+       and the reset chain's capacitors 1.8 um long, so M2 lasts 7.1 ns at
+       ss_cold and clears the residue within it (pufrise design failures,
+       Sections 3.11 to 3.13). The datasheet has no off time.
+     - Covered now: the remanence row of the cell bench at every corner
+       (drawn cell, at most 0.54 mV). Recorded: the whole-array remanence
+       run at ss_cold, where a wake 200 ns after DOWN keeps 0.040 and
+       0.031 mV of the forced state (``make remanence``, pufrise
+       verification records, Section 3), and the M2 curves of ``signoff sim signoff/pufrise.toml
+       m2_transfer``.
+   * - R3-2
+     - The drawn cell's flips were compared with its schematic under other
+       draws (22 extracted devices against 16), and the cell flipped 5.7 to
+       7.8% at every corner with the decision shared by the N1 and load
+       thresholds.
+     - high
+     - Partly fixed. N1 and N4 carry 86 to 91% of the decision at tt
+       (sensitivity bench), and the schematic cell flips 3.5% at tt but
+       7.2% at ss_cold, where the long loads weigh more (pufrise design
+       failures, Sections 3.14 and 3.15). Drawn and schematic arrays are
+       compared in pairs only through the extracted netlist with and
+       without its capacitors (``make paired``): the drawn array flips
+       5.66 and 8.40% with its capacitors and 6.84 and 8.59% without them
+       at tt and ss_cold, so the wiring does not cause the excess.
+     - Covered now: flips at every corner, pending with its best figures
+       after three recorded attempts. Recorded: the paired
+       run and the 3 by 3 grid (pufrise verification records, Sections 4
+       and 6).
+   * - R3-3
+     - The sensitivity bench judged a cell that the array never sees: an M2
+       of 5.5 ns at tt against 3.8 ns in the array, an island droop of 2.4 to
+       3.4% against 8.1%, and the four load fingers counted as one device.
+     - medium
+     - The bench feeds the cell from the array's header and reset
+       generator and draws 63 times the cell's own island, rst and rstd
+       currents for the rest of the array, and each load finger is a term
+       of its own. At tt its M2 lasts 4.35 to 6.81 ns over the five
+       conditions (5.39 ns at enrollment), and its worst droop is 8.33% at
+       1.32 V and 125 C against 7.33% in the schematic array (mean of seeds
+       1 to 8), whose bench does not print its M2 length. ``make
+       sensitivity-caps`` adds the 80 capacitors of the extracted cell to
+       the schematic's devices.
+     - Recorded, with the present 44 um header: predicted flips of 4.75%
+       at tt and 7.81% at ss_cold against 3.52 and 7.23% in the schematic
+       array bench on seeds 1 to 8 (``make sensitivity``), and 4.70% at tt
+       and 7.48% at ss_cold with the extracted capacitors against 5.66 and
+       8.40% for the drawn array (``make sensitivity-caps``). The tt
+       schematic pair differs by 1.23 points, more than the one point
+       asked for; the mean of eight seeds of 64 bits has a standard error
+       near 0.8 point. With the 40 um header the bench gave 4.69 and 7.99%
+       against 3.71 and 7.81%.
+   * - R3-4
+     - The drawn cell measured 325 um2, two thirds of it Metal2 channels
+       laid by a router, with matched pairs up to 14 um apart and unequal
+       loads on q, qb, qn and qbn.
+     - medium
+     - A hand-placed cell of 10.38 by 8.48 um (88 um2), mirrored about the
+       bit line with the deciding pairs next to the axis, the global lines
+       on Metal3 over the devices, a dummy pair on qn, and alternate tile
+       rows turned by 180 degrees. q and qb carry 4.67 and 4.68 fF of wiring.
+     - Covered now: DRC, LVS and tile_resolved of signoff/puf_tile.toml,
+       puf_cell.area_um2, tile_extracted, and the planted fault tile_metal.
+   * - R3-5
+     - The macro bench was bound by the simulator: 3698 transistors, 5.2
+       Newton iterations a point and most points right after clock edges,
+       and the whole CI run took 91.8 minutes of wall time.
+     - medium
+     - KLU and an ideal 200 ps clock on the clk pin, with the kit buffer
+       pair held at rest so that no draw moves. At tt and ss_cold (seeds 1
+       and 2, same machine, same time) the transient took 24 to 31% less
+       CPU time with the same key bits, read errors and energy, and the
+       first bit came 0.07 to 0.11% earlier.
+     - Covered now: ``.ci/run`` prints its wall and CPU time, and the
+       README's run-time table gives each bench's minutes.
+   * - R3-6
+     - The planted fault cell_bitline reran the eight-seed model bench,
+       about 30 core-minutes.
+     - low
+     - The fault runs ``make model-check``, the model against the
+       transistors at tt on seed 1, which lists every bit that differs and
+       fails below the model_bits bar: 64 of 64 bits on the clean design, 0
+       of 64 with the fault, about 4 CPU minutes a run.
+     - Covered now: the fault entry cell_bitline.

@@ -258,7 +258,10 @@ so the droop is chiefly the drop across the header while all 64 cells draw
 their M2 current, not the charge of the first nanosecond. The header is now
 44 um wide in place of 40 um, with the 7 pF kept, and the droop is 9.05 to
 9.28% (``signoff sim signoff/pufrise.toml array --corner ff_hot --samples
-8``, drawn cell).
+8``, drawn cell). With this header the schematic array flips 3.52% at tt and
+7.23% at ss_cold (``signoff sim signoff/pufrise.toml array --corner
+tt,ss_cold --schematic --samples 8``), against 3.71 and 7.81% with the
+40 um header.
 
 4 Benches
 =========
