@@ -231,7 +231,7 @@ wake-wave: $(SYNTH) $(LAYOUT)
 	test $$(grep -c '^save $(firstword $(WAVE_NODES))\|^wrdata\|^\.include $(CURDIR)/' $(WAVE)/macro.sp) -eq 5
 	sed -e 's|"bench/macro.sp"|"$(WAVE)/macro.sp"|' signoff/pufrise.toml > $(WAVE)/pufrise.toml
 	grep -q '"$(WAVE)/macro.sp"' $(WAVE)/pufrise.toml
-	@bench=macro; { $(TIMED) $(SIGNOFF) sim $(WAVE)/pufrise.toml macro --corner tt --samples 2 -j 1 --out $(WAVE)/run; } \
+	@bench=macro; { $(TIMED) $(SIGNOFF) sim $(WAVE)/pufrise.toml macro --corner tt --samples 2 -j 2 --out $(WAVE)/run; } \
 	  > $(WAVE)/run.txt 2>&1 || { tail -20 $(WAVE)/run.txt; exit 1; }
 	@grep -E "^row |wall" $(WAVE)/run.txt
 	@! grep -q "not measured" $(WAVE)/run.txt

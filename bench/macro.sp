@@ -8,11 +8,13 @@ whole macro, one wake, evaluate, read-out and power-down cycle
 .include host_logic.spice
 
 * solver
-* The bench keeps the configured gear integration at reltol 1e-4 and 1 ns
-* steps at most. Every looser setting tried stopped at some corner, trtol 2
-* at reltol 1e-3 as well once the sequencer was synthesised again (pufrise
-* design failures, Sections 4.5, 4.11 to 4.17). KLU replaces the default
-* sparse solver; the deck has no .noise, which KLU breaks.
+* The bench keeps the configured gear integration at reltol 1e-4, with
+* 0.5 ns steps at most. Every looser setting tried stopped at some corner,
+* trtol 2 at reltol 1e-3 as well once the sequencer was synthesised again,
+* and with 1 ns steps the present cell stopped in the island ramp at
+* ss_cold (pufrise design failures, Sections 4.5, 4.11 to 4.18). KLU
+* replaces the default sparse solver; the deck has no .noise, which KLU
+* breaks.
 .option klu
 
 * ----------------------------------------------------------------------------
@@ -58,7 +60,7 @@ end
 * when the island has been discharged after the cycle, 1.6 us or more after
 * the wake. The stop time only bounds a run that never gets there.
 stop when time > 1u when v(busy) < $&half
-tran 50p 2.4u 0 1n
+tran 50p 2.4u 0 0.5n
 
 let supply = @vdda[dc]
 meas tran t_wake_in when v(wake) = $&half rise=1

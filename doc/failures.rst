@@ -189,9 +189,12 @@ of the cells whose own bit is the other one, after 1 ms in 25 and 17%,
 after 5 ms in 6.3 and 1.6%, and from 10 ms on in none. While the island is
 clamped, rstd is at ground and the diode loads are cut, so the storage nodes
 lose their charge only by leakage, which is slowest at -40 C, and the next
-M2 amplifies what is left. The design has no fix yet. The datasheet asks for
-at least 10 ms between the start of DOWN and the next wake, and a cell that
-empties its storage nodes during DOWN or M1 would remove that limit.
+M2 amplifies what is left. The datasheet then asked for at least 10 ms
+between the start of DOWN and the next wake, which a wake within 1 us of its
+request rules out. The cell of Section 3.13 clears the residue within M2
+instead: a wake 200 ns after DOWN keeps 0.040 and 0.031 mV of the forced
+state (same bench and seeds, pufrise verification records, Section 3), and
+the datasheet has no off time.
 
 3.11 M2 too slow for the DOWN residue
 -------------------------------------
@@ -552,6 +555,20 @@ the read-out (``signoff sim signoff/pufrise.toml macro --corner
 ss_cold,sf_cold --samples 2``, 2026-12-24). The setting depended on the
 exact ripple of one netlist, so the bench is back at the configured gear
 integration at reltol 1e-4, and the run time of Section 4.16 is given up.
+
+4.18 The present cell stopped in the island ramp at ss_cold
+------------------------------------------------------------
+
+With the present cell, the 44 um header, KLU and the ideal bench clock, the
+whole sign-off run (``.ci/run`` on a clean clone, 2026-12-24) ran nine of
+the ten macro runs, but ss_cold, seed 1, stopped with 'timestep too small'
+at 275.8 ns on ibias, about 30 ns into the island ramp, with Newton failing
+at every step size as in Section 4.5. The same deck without KLU stopped at
+the same time (on xbias.bref), so the solver was not the cause. With the
+kit buffer pair driving clk, or with KLU, the ideal clock and 0.5 ns steps
+at most, the run passed 400 ns. The bench now takes 0.5 ns steps at most,
+which also reached 400 ns in less CPU time than the stopped run took to
+reach 275.8 ns (355 against 654 s, both with other runs on the machine).
 
 5 Layout
 ========
