@@ -22,8 +22,10 @@ nodes through a pull-down pair (N3, N6) that delayed reset (rstd) gates.
 Each cell passes through four modes:
 
 - M1, reset high: P1 and P2 are off and the loads hold both storage nodes low.
-- M2, reset low and rstd still high: the loads keep the loop gain near 0.4,
-  so the pair amplifies its mismatch without latching.
+- M2, reset low and rstd still high: the loads keep the loop gain below
+  one, so the pair has a single stable state. It amplifies its mismatch
+  without latching and loses what the previous wake left on its storage
+  nodes.
 - M3, rstd low: the loads are cut and the pair latches from the amplified
   difference.
 - M4, latched: the cell drives its bit line while its word line is selected.
@@ -39,10 +41,10 @@ each width is the total over the fingers.
 ==========  ==========  ======  ======  =======  ==================================
 Device      Type        W (um)  L (um)  Fingers  Role
 ==========  ==========  ======  ======  =======  ==================================
-P1, P2      pmos        0.3     2.4     1        Reset pull-ups, set the M2 current
+P1, P2      pmos        0.3     1.2     1        Reset pull-ups, set the M2 current
 P3, P4      pmos        2.4     0.5     1        Cross-coupled pull-ups
 N1, N4      nmos        0.15    0.3     1        Cross-coupled pull-downs
-N2, N5      nmos        0.6     0.3     4        Diode loads
+N2, N5      nmos        2.4     1.2     4        Diode loads
 N3, N6      nmos        1.0     0.3     1        Load switches on rstd
 PA, NA      pmos, nmos  0.15    0.13    1        Output inverter on q
 PB, NB      pmos, nmos  0.15    0.13    1        Output inverter on qb
@@ -56,7 +58,7 @@ island and vddd supplies the logic.
 Block              Supply  Function
 =================  ======  ===========================================================
 puf_array          vddi    10 by 10 cells, 8 by 8 active, a dummy ring held in reset, word-line drivers
-puf_header         vdda    PMOS header (40/0.3 um), MOS decoupling (250/2 um), island clamp, current-starved gate driver from ibias
+puf_header         vdda    PMOS header (44/0.3 um), MOS decoupling (300/2 um), island clamp, current-starved gate driver from ibias
 puf_pgood          vdda    Schmitt trigger with keeper on vddi, power-good (pg)
 puf_rstgen         vddi    Eight inverters, rst for the cells at tap 2 and rstd at tap 8
 puf_colmux         vdda    Column-select drivers and transmission gates into the read bit line
@@ -103,14 +105,13 @@ Junction temperature                         -40      27       125      C
 clk frequency                                         50                MHz
 ibias, from a PMOS source on vdda                     1                 uA
 wake width                                   2                          clocks
-Off time from DOWN to the next wake          10                         ms
 ===========================================  =======  =======  =======  ====
 
 The sign-off corners hold vdda and vddd equal. vddd 0.24 V above and below
 vdda was run at the crossings of pufrise verification records, Section 2,
 where every block kept working. A wake edge counts only after wake has been
 seen low since rst_n was released, and a wake edge while busy is high is
-ignored. The off time is that of Section 9.3.
+ignored. A wake may follow the end of DOWN at once (Section 9.3).
 
 4 Wake sequence
 ===============
@@ -149,7 +150,10 @@ rising edge. rst stays low until bit 63 is out.
 The plots show one wake at tt with seed 1, from the wake request to the
 sixth key bit and, below, the evaluation of cell (0, 0) (run B,
 ``make wake-wave`` and ``make plots``, 2026-12-24, whole macro with the
-extracted cell). "rst (cells)" is reset rebuffered on the island by the
+extracted cell). Run B was made on the previous cell, with 2.4 um reset
+pull-ups, 0.3 um loads and the 40 um header, and was not made again on the
+present cell; the sequence and its clocked edges are the same, and the
+present cell's M2 is longer (4.6 ns at tt on the cell bench). "rst (cells)" is reset rebuffered on the island by the
 reset generator.
 
 .. image:: wake.png
@@ -174,9 +178,11 @@ Island below 10% of vdda                    vddi           1588.9
 Cycle ends                                  busy falls     1725.7
 ==========================================  =============  ==============
 
-M2 lasts 3.9 ns, the delay of six stages of the reset generator. The
-island dips to 1.13 V (5.8% of vdda) when the 64 cells start to evaluate,
-and it recovers within about 20 ns.
+In run B M2 lasts 3.9 ns, the delay of six stages of the reset generator,
+and the island dips to 1.13 V (5.8% of vdda) when the 64 cells start to
+evaluate, recovering within about 20 ns. With the present cell the reset
+generator's capacitors are 1.8 um long, and the array bench of run C gives
+a worst droop over its five power-ups of 7.3 to 7.5% at tt.
 
 5 Electrical characteristics
 ============================
@@ -184,32 +190,26 @@ and it recovers within about 20 ns.
 5.1 Runs
 --------
 
-Every figure of this section comes from one of the runs below. Each run is
-``signoff sim`` or ``signoff run`` with the models, cells and mismatch seeds
-of the sign-off configuration, seed n for sample n. puf_cell is drawn, so
-every bench that holds the array simulates the extracted cell (Magic
-extraction of build/layout/puf_cell.gds). The header, power-good, reset
-generator, column mux and latch are their transistor schematics with
-estimated wire loads, and the sequencer is its gate netlist in kit standard
-cells. No figure comes from the model.
+Every figure of this section comes from one of the runs below. Each is
+``signoff run``, ``signoff sim`` or a make target over them, with the models,
+cells and mismatch seeds of the sign-off configuration, seed n for sample n.
+puf_cell is drawn, so every bench that holds the array simulates the
+extracted cell (Magic extraction of build/layout/puf_cell.gds). The header,
+power-good, reset generator, column mux and latch are their transistor
+schematics with estimated wire loads, and the sequencer is its gate netlist
+in kit standard cells. No figure of this section comes from the model.
 
-====  ===========  ==================================================================================  ==========
-Run   Date         Command                                                                             Netlist
-====  ===========  ==================================================================================  ==========
-A     2026-12-23   ``signoff sim signoff/pufrise.toml macro --corner tt --samples 2``                  extracted cell
-B     2026-12-24   ``make wake-wave`` (macro deck with saved wake nodes, tt, seeds 1 and 2)            extracted cell
-C     2026-12-24   ``signoff run signoff/pufrise.toml``, whole sign-off run                            extracted cell
-D     2026-12-23   ``signoff sim signoff/pufrise.toml array --corner ss_cold,ff_hot,sf_cold,fs_hot``   extracted cell
-                   ``--samples 8``
-E     2026-12-24   ``signoff sim signoff/pufrise.toml array --corner tt --samples 8``                  extracted cell
-F     2026-12-23   ``signoff sim signoff/pufrise.toml chips --corner tt --samples 2``                  extracted cell
-G     2026-12-23   ``signoff sim signoff/pufrise.toml cell --samples 2``, five corners                 extracted cell
-H     2026-12-24   ``.ci/run`` on a clean clone, header bench of ``signoff run signoff/pufrise.toml``  schematic
-I     2026-12-23   ``signoff sim signoff/pufrise.toml tile --corner tt --samples 8``                   extracted tile against its schematic
-J     2026-12-24   ``signoff run signoff/puf_tile.toml``                                               extracted tile
-K     2026-12-24   ``signoff sim signoff/pufrise.toml macro --corner ss_cold,sf_cold,fs_hot``          extracted cell
-                   ``--samples 2``, sequencer synthesised after its le latch change
-====  ===========  ==================================================================================  ==========
+====  ===========  ===========================================================  ==============================
+Run   Date         Command                                                      Netlist
+====  ===========  ===========================================================  ==============================
+B     2026-12-24   ``make wake-wave`` (macro deck with saved wake nodes, tt,    extracted previous cell
+                   seeds 1 and 2), made on the previous cell
+C     2026-12-24   ``.ci/run`` on a clean clone of commit 3d69c43: ``signoff    extracted cell, extracted tile
+                   run signoff/puf_tile.toml`` and ``signoff run
+                   signoff/pufrise.toml``
+G     2026-12-24   ``make grid`` (array bench with grid = 1, tt, seeds 1 to 8)  extracted cell
+R     2026-12-24   ``make remanence`` (ss_cold, seeds 1 and 2)                  extracted cell
+====  ===========  ===========================================================  ==============================
 
 5.2 Corners
 -----------
@@ -236,53 +236,51 @@ marks a corner at which the figure is not judged and was not run.
 ==========================  =================  ==========  ==========  ==========  ==========  ==========  =====
 Figure                      Limit              tt          ss_cold     ff_hot      sf_cold     fs_hot      Run
 ==========================  =================  ==========  ==========  ==========  ==========  ==========  =====
-Wake to first bit (ns)      at most 1000       285.2       305.5       285.1       305.3       305.3       A, C, K
-Read errors of 64           0                  0           0           0           0           0           A, C, K
-Flips, mean of 8 seeds (%)  at most 5          6.45        7.81        5.86        5.66        6.05        D, E
-Uniqueness (%)              42 to 58           48.6, 50.3  \-          \-          \-          \-          F
-Weight (%)                  40 to 60           47.1, 47.9  \-          \-          \-          \-          F
-Sleep current (nA)          at most 200        \-          \-          175.8       \-          \-          C
-Energy of one cycle (pJ)    at most 30         24.9        \-          \-          \-          \-          A
-Island droop (%)            at most 10         6.38        5.81        8.13        6.37        6.41        D, E
-Evaluation charge (fC)      at most 12.5       82.0        49.7        164.7       59.6        87.7        G
-Remanence (mV)              at most 1          82.4        360.9       0.16        252.3       4.5         G
+Wake to first bit (ns)      at most 1000       285.04      305.12      285.01      305.09      305.07      C
+Read errors of 64           0                  0           0           0           0           0           C
+Flips, mean of 8 seeds (%)  at most 5          5.66        8.40        3.52        5.66        4.10        C
+Uniqueness (%)              42 to 58           49.9, 50.8  \-          \-          \-          \-          C
+Weight (%)                  40 to 60           50.0, 49.8  \-          \-          \-          \-          C
+Sleep current (nA)          at most 200        \-          \-          183.0       \-          \-          C
+Energy of one cycle (pJ)    at most 30         25.31       \-          \-          \-          \-          C
+Island droop (%)            at most 10         7.51        5.85        9.28        7.25        7.65        C
+Evaluation charge (fC)      at most 12.5       91.1        65.6        142.5       73.2        89.3        C
+Remanence (mV)              at most 1          0.39        0.54        0.009       0.44        0.0005      C
 ==========================  =================  ==========  ==========  ==========  ==========  ==========  =====
 
 Uniqueness and weight are given for seeds 1 and 2. Wake time, energy,
 droop and evaluation charge are the worst seed, and the remanence is from
-the nominal models. The macro figures at ss_cold, sf_cold and fs_hot come
-from run K, with the sequencer synthesised again after its le latch was
-changed for the stock flow (pufrise design failures, Section 7.1), and
-their energy is 18.0, 19.1 and 23.4 pJ (worst seed). The flips, evaluation charge and remanence rows are missed and stand
-in signoff/pending (Section 5.8).
+the nominal models. The flips row is missed at tt, ss_cold and sf_cold and
+the evaluation charge at every corner; both stand in signoff/pending
+(Section 5.8).
 
 5.4 Wake time, read-out and energy
 ----------------------------------
 
 The macro bench runs one whole cycle of the macro on transistors, from the
 wake request to the second fall of busy, and checks each key bit against
-the storage nodes of its cell. The figures at tt are given below. Run B is
-run A repeated on the current layout with the wake nodes saved, and the
-two agree to 0.01 pC.
+the storage nodes of its cell. The figures at tt are given below (run C,
+extracted cell).
 
-====================================  ==========  ==========  ==========  ==========
-Figure                                Run A       Run A       Run B       Run B
-                                      seed 1      seed 2      seed 1      seed 2
-====================================  ==========  ==========  ==========  ==========
-Wake request to first valid bit (ns)  285.23      285.24      285.23      285.24
-Read errors                           0           0           0           0
-Key weight (%)                        40.6        51.6        40.6        51.6
-Cycle, wake request to busy low (us)  1.726       1.726       1.726       1.726
-Charge from vdda (pC)                 19.17       19.15       19.17       19.16
-Charge from the bias branch (pC)      1.59        1.55        1.59        1.55
-Energy at 1.2 V (pJ)                  24.91       24.84       24.91       24.84
-====================================  ==========  ==========  ==========  ==========
+====================================  ==========  ==========
+Figure                                Run C       Run C
+                                      seed 1      seed 2
+====================================  ==========  ==========
+Wake request to first valid bit (ns)  285.04      285.04
+Read errors                           0           0
+Key weight (%)                        43.8        37.5
+Cycle, wake request to busy low (us)  1.725       1.725
+Charge from vdda (pC)                 19.50       19.04
+Charge from the bias branch (pC)      1.59        1.55
+Energy at 1.2 V (pJ)                  25.31       24.71
+====================================  ==========  ==========
 
 The energy counts vdda and the bias source over the whole cycle. It rises
-with supply and temperature. At typical process with vdda at 1.32 V, vddd
-at 1.08 V and 125 C, seed 1 took 35.85 pJ, and 35.31 pJ with vddd raised to
-1.32 V (pufrise verification records, Section 2.8), above the 30 pJ that
-the energy row sets at tt.
+with supply and temperature. On the previous cell, at typical process with
+vdda at 1.32 V, vddd at 1.08 V and 125 C, seed 1 took 35.85 pJ, and
+35.31 pJ with vddd raised to 1.32 V (pufrise verification records, Section
+2.8), above the 30 pJ that the energy row sets at tt. That crossing was not
+run on the present cell.
 
 5.5 Flips
 ---------
@@ -291,22 +289,23 @@ A flip is a bit that differs from the enrollment of the same seed at 1.2 V
 and 27 C at any of the four extremes of supply and temperature (1.08 and
 1.32 V at -40 and 125 C). Each extreme is a fresh power-up of header, reset
 generator and array. The plot shows the mean over seeds 1 to 8 at each
-corner and each seed's own figure (runs D and E, extracted cell, made by
-``make plots``).
+corner and each seed's own figure (run C, extracted cell, drawn by
+``python3 doc/plots.py`` from the run's array folders).
 
 .. image:: flips.png
 
-The mean misses the 5% of the flips row at every corner. It is highest at
-ss_cold (7.81%) and lowest at sf_cold (5.66%), and single seeds range from 0
-to 12.5%. The spread of a mean over eight seeds is about 1.8%. Most flips
-come at the hot extremes, except at ss_cold and sf_cold, where the cold
-extreme at 1.08 V flips as many bits or more.
+The mean meets the 5% of the flips row at ff_hot (3.52%) and fs_hot
+(4.10%) and misses it at tt (5.66%), sf_cold (5.66%) and ss_cold (8.40%).
+Single seeds range from 0 to 12.5%, and the spread of a mean over eight
+seeds is about 1.8%. At the slow, cold corners the load and P3 thresholds
+weigh more against N1's at 1.08 V and -40 C (pufrise design failures,
+Section 3.14).
 
 The flips row takes only the four extremes because a cell's offset drifts
-smoothly with supply and temperature. The full 3 by 3 grid was recorded at
-tt on an earlier drawing of the cell, which flipped 7.81% at the extremes,
-and no bit flipped at an inner point of the grid without also flipping at
-an extreme (pufrise verification records, Section 4).
+smoothly with supply and temperature. The full 3 by 3 grid at tt (run G)
+flips 5.66% of the bits, the same as the four extremes, and no bit flipped
+at an inner point of the grid without also flipping at an extreme
+(pufrise verification records, Section 4).
 
 5.6 Uniqueness and weight
 -------------------------
@@ -315,64 +314,58 @@ The chips bench holds eight copies of header, reset generator and array in
 one deck. Each copy draws its own mismatch, so the copies are eight chips.
 The fractional Hamming distance and weight are those of "Design Dependent
 SRAM PUF Robustness Analysis" (Section II.D). The histogram gives the
-distance of each of the 28 chip pairs for seeds 1 and 2 (run F, extracted
-cell, made by ``make plots`` from the chips dumps).
+distance of each of the 28 chip pairs for seeds 1 and 2 (run C, extracted
+cell, drawn by ``python3 doc/plots.py`` from the chips dumps).
 
 .. image:: chips_distance.png
 
-The mean distance is 48.6% for seed 1 and 50.3% for seed 2, and single
-pairs range from 34.4 to 62.5%. The weight over all 512 bits is 47.1% and
-47.9%. No cell of any chip was left unresolved.
+The mean distance is 49.9% for seed 1 and 50.8% for seed 2, and single
+pairs range from 37.5 to 64.1%. The weight over all 512 bits is 50.0% and
+49.8%. No cell of any chip was left unresolved.
 
 5.7 Supply and sleep
 --------------------
 
-The figures below cover the supply island, power-good and sleep.
+The figures below cover the supply island, power-good and sleep (run C).
 
-======================================  ===============  ===========  ===================  =====
-Figure                                  Limit            Result       Where                Run
-======================================  ===============  ===========  ===================  =====
-Island at pg, share of vdda             at least 90%     99.86%       worst of 5 corners   H
-Header enable to pg                     at most 300 ns   40.6 ns      ss_cold              H
-Island droop while 64 cells evaluate    at most 10%      8.13%        ff_hot, seed 6       D
-Sleep current, vdda and bias branch     at most 200 nA   175.8 nA     ff_hot               C
-ibias above vdda asleep                 at most 50 mV    -0.17 mV     ff_hot               C
-======================================  ===============  ===========  ===================  =====
+======================================  ===============  ===========  ===================  ==========
+Figure                                  Limit            Result       Where                Netlist
+======================================  ===============  ===========  ===================  ==========
+Island at pg, share of vdda             at least 90%     99.83%       worst of 5 corners   schematic
+Header enable to pg                     at most 300 ns   42.7 ns      ss_cold              schematic
+Island droop while 64 cells evaluate    at most 10%      9.28%        ff_hot, worst seed   extracted
+Sleep current, vdda and bias branch     at most 200 nA   183.0 nA     ff_hot               extracted
+ibias above vdda asleep                 at most 50 mV    -0.17 mV     ff_hot               extracted
+======================================  ===============  ===========  ===================  ==========
 
 The sleep current is judged at ff, 1.32 V and 125 C, where leakage is
-highest. At the crossings it read 0.24 nA at ss_cold_high and 160.4 nA at
-ff_hot_low (pufrise verification records, Section 2.5).
+highest. The 44 um header leaks more than the 40 um one, which read
+175.8 nA; the crossings of pufrise verification records, Section 2.5 were
+run with the 40 um header.
 
 5.8 Missed rows
 ---------------
 
-Three rows of the sign-off configuration are missed with the drawn cell.
-They are listed below with their worst and best figures.
+Two rows of the sign-off configuration are missed with the drawn cell.
+They are listed below with their worst and best figures (run C).
 
 ==============  ===============  ========================  ================================================
 Row             Limit            Worst                     Best
 ==============  ===============  ========================  ================================================
-flips           mean at most 5%  7.81% at ss_cold          5.66% at sf_cold (3.2 to 4.3% on the schematic)
-eval_charge     at most 12.5 fC  164.7 fC at ff_hot        46.5 fC at ss_cold (15.8 fC with the first cell)
-remanence       at most 1 mV     360.9 mV at ss_cold       0.16 mV at ff_hot, where the row is met
+flips           mean at most 5%  8.40% at ss_cold          3.52% at ff_hot, where the row is met
+eval_charge     at most 12.5 fC  142.5 fC at ff_hot        63.3 fC at ss_cold (15.8 fC with the first cell)
 ==============  ===============  ========================  ================================================
 
-The drawn cell flips more than its schematic, which met the flips row at
-tt, ss_cold and sf_cold with 10 fF of estimated wiring on each storage node
-(4.3, 3.2 and 3.7%). The extracted cell carries 9.8 fF on q and on qb, with
-2.8 fF between them and 2.0 fF from each storage node to the inverter that
-it drives. The kit draws mismatch from other random numbers when junction areas
-are given, so the drawn and the schematic array are not compared under the
-same draws (pufrise design failures, Section 5.6).
+The flips row is met at ff_hot and fs_hot only. The drawn array with its
+extracted capacitors removed flips 6.84% at tt and 8.59% at ss_cold under
+the same draws, against 5.66 and 8.40% with them, so the wiring does not
+cause the excess (pufrise verification records, Section 6). Three recorded
+attempts on the cell left the row open (pufrise design failures, Sections
+3.12 to 3.14).
 
-The evaluation charge of the re-sized cell is four to thirteen times the
+The evaluation charge of the present cell is five to eleven times the
 12.5 fC of its row. The island droop that this budget protects stays within
 its limit of 10% at every corner (Section 5.7).
-
-The remanence row is met only at ff_hot, where leakage empties the storage
-nodes within DOWN. Elsewhere the diode loads leave M2 a loop gain near 0.4,
-so M2 does not erase the previous state (pufrise design failures,
-Section 3.9). Section 9.3 gives the off time that this requires.
 
 6 Model
 =======
@@ -386,25 +379,24 @@ offset is the threshold step on the q-side diode load (N2) that balances
 the cell in two power-ups with N2 raised and lowered by 1 mV, because the
 settled M2 difference predicted only 54 to 55 of 64 bits (pufrise design
 failures, Section 6.1). Its rows are below, with the corner and the number
-of seeds at which each is judged. The figures come from ``signoff sim
-signoff/pufrise.toml model`` and ``model_timing`` at tt on 2026-12-24, the
-model against the extracted puf_cell in the array and the other blocks as
-schematic.
+of seeds at which each is judged. The figures come from the model and
+model_timing benches of run C at tt, the model against the extracted
+puf_cell in the array and the other blocks as schematic.
 
 ==================  ======================================================  ===========  ========  ============
 Row                 Figure                                                  Limit        Seeds     Result
 ==================  ======================================================  ===========  ========  ============
-model_wake          Model wake time against the transistors'                within 15%   tt, 2     0.08%
+model_wake          Model wake time against the transistors'                within 15%   tt, 2     0.015%
 model_bits          Model key bits equal to the transistors' of 64          at least 62  tt, 8     63 to 64
-noise_stretch       Cells whose offset is within three sigma of the noise   at most 1%   tt, 8     1.6 to 4.7%
+noise_stretch       Cells whose offset is within three sigma of the noise   at most 1%   tt, 8     0 to 4.7%
 ==================  ======================================================  ===========  ========  ============
 
-noise_stretch is a stretch row and is missed. The noise figure, 0.39 to
-0.51 mV input-referred from 100 Hz to 1/(2 t_M2), is an estimate from the
+noise_stretch is a stretch row and is missed. The noise figure, 0.25 to
+0.28 mV input-referred from 100 Hz to 1/(2 t_M2), is an estimate from the
 cell's .noise output in M2 referred through the median M2 gain of the 64
 cells, because ngspice has no periodic noise analysis and its devices are
-silent in transient. The model wakes at 285.0 ns against 285.2 ns for the
-transistors, and both land on the same clock edge, so the agreement rests
+silent in transient. The model wakes at 285.0 ns against 285.04 ns for the
+transistors (seed 1), and both land on the same clock edge, so the agreement rests
 on the clock quantisation of the sequencer.
 
 7 Sequencer
@@ -442,34 +434,37 @@ and one latch in 2101 um2 of standard-cell area, before placement.
 ========
 
 puf_cell and the tile puf_tile (6 by 6 cells, 4 by 4 active with their
-ring) are drawn by a Magic script from the kit's device generators
-(``make layout``). The q half of the cell is the mirror image of the qb half,
-so every matched pair is one generated device placed twice with one
-orientation, and the metal on q and qb is equal (pufrise cell and tile
-layout, Section 2). Alternate rows of the tile are mirrored so that
-neighbouring rows share a rail. The picture shows the tile.
+ring) are drawn by a Magic script that places every device of puf_cell by
+hand from the kit's device generators, with no router (``make layout``).
+The cell is mirrored about its vertical axis, on which the bit line runs,
+the deciding pairs sit next to the axis, and rst, rstd, wl and wlb cross
+both halves on Metal3. qn carries a dummy pair equal to the bit-line gate
+on qbn. The tile turns alternate rows by 180 degrees, so that a gradient
+across the tile alternates between the halves of the cells (pufrise cell
+and tile layout, Sections 1 to 3). The picture shows the tile.
 
 .. image:: puf_tile.png
 
 The dimensions and checks are given below.
 
-============================  ====================  =======================================
-Item                          Result                Run
-============================  ====================  =======================================
-puf_cell                      19.67 by 16.54 um     ``make layout``, 2026-12-24
-puf_tile                      118.02 by 99.24 um    ``make layout``, 2026-12-24
-DRC, kit KLayout deck         0 errors, both cells  J
-LVS, netgen                   match, both cells     J
-tile_resolved                 0 cells unresolved    J, tt, ss_cold and ff_hot, 2 seeds each
-tile_extracted                1.6% of 16 bits       I, mean of 8 seeds (0 to 6.25%)
-Extracted capacitance, q, qb  9.8 fF each           extraction of run E, 2026-12-24
-============================  ====================  =======================================
+============================  ========================  =======================================
+Item                          Result                    Run
+============================  ========================  =======================================
+puf_cell pitch                10.38 by 8.48 um, 88 um2  ``make layout``, 2026-12-24
+puf_cell.area_um2 (signoff)   95.3 um2, drawn box       C
+puf_tile                      62.28 by 50.88 um         ``make layout``, 2026-12-24
+DRC, kit KLayout deck         0 errors, both cells      C
+LVS, netgen                   match, both cells         C
+tile_resolved                 0 cells unresolved        C, tt, ss_cold and ff_hot, 2 seeds each
+tile_extracted                1.56% (0 to 6.25%)        C, tt, mean of 8 seeds
+Wiring capacitance, q and qb  4.67 and 4.68 fF          ``signoff extract``, 2026-12-24
+============================  ========================  =======================================
 
-Only the cell and the tile are drawn. The full array of 10 by 10 cells
-would measure 196.7 by 165.4 um at the same pitch, an estimate that leaves
-out the word-line drivers. The header, power-good, reset generator,
-read-out and the placed sequencer have no layout yet, so the macro has no
-area figure.
+The wiring capacitance leaves out the device junctions and gates. Only the
+cell and the tile are drawn. The full array of 10 by 10 cells would measure
+103.8 by 84.8 um at the same pitch, an estimate that leaves out the
+word-line drivers. The header, power-good, reset generator, read-out and
+the placed sequencer have no layout yet, so the macro has no area figure.
 
 9 Integration
 =============
@@ -493,24 +488,23 @@ helper data belong outside the macro, as in the fuzzy extractor of "Design
 Dependent SRAM PUF Robustness Analysis" (Section II.A). The helper data is
 made at enrollment from one response and kept in non-volatile memory as
 public data, and each later response is corrected with it. The extractor
-must be sized for the flips of Section 5.5, whose mean is up to 7.8% and
+must be sized for the flips of Section 5.5, whose mean is up to 8.4% and
 whose worst seed reached 12.5% of the bits against enrollment at 1.2 V
 and 27 C, so enrollment should be made near those conditions. A later
 release grows the array to 32 rows and pairs it with such an extractor
 outside the macro.
 
-9.3 Off time between wakes
---------------------------
+9.3 Wakes in close succession
+-----------------------------
 
-The clamp empties the island, but the storage nodes of the cells discharge
-only by leakage. A wake that follows another within a short time starts from
-the previous state and can repeat the previous key. At ss_cold a wake 200 ns
-after DOWN repeated 89 and 100% of the forced bits (seeds 1 and 2), part of
-the key followed the residue up to 5 ms, and no bit repeated from 10 ms on
-(``make remanence``, 2026-12-23, extracted cell, pufrise verification
-records, Section 3). The host must therefore leave at least 10 ms from the
-start of DOWN to the next wake when it needs a response independent of the
-last one. Only ss_cold was run, and leakage is far higher at 125 C.
+A wake may follow the end of DOWN at once. The clamp empties the island, and
+M2 erases what the storage nodes still hold: at ss_cold a wake 200 ns after
+DOWN keeps 0.040 and 0.031 mV of a forced previous state in its M2
+difference (seeds 1 and 2), against 1 mV for the remanence row, and no
+longer off time up to 100 ms keeps more (``make remanence``, 2026-12-24,
+extracted cell, pufrise verification records, Section 3). The cell bench's
+remanence row holds every corner (Section 5.3). The host needs no off time
+between wakes.
 
 9.4 Clock, reset and supplies
 -----------------------------

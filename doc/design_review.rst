@@ -73,8 +73,9 @@ that is not built yet, which stands in ``signoff/pending``.
        row read from the macro bench.
      - Covered now: each bench's minutes and the wall time of one whole run
        are measured and kept in the README. The whole ``.ci/run`` on a clean
-       clone of 2026-12-24 took 90.2 minutes and 608.6 core-minutes on 8
-       cores, over the budget, chiefly from the ten macro runs.
+       clone of commit 3d69c43 (2026-12-24) took 65.1 minutes and 465.6
+       core-minutes on 8 cores, over the core-minute budget, chiefly from
+       the ten macro runs.
    * - DR-5
      - At ff, 125 C, with vdda at 1.32 V and vddd at 1.08 V, a logic-level
        enable leaves the starved inverter's pull-up leaking as much as the
@@ -223,10 +224,11 @@ that is not built yet, which stands in ``signoff/pending``.
        its budget. The array bench is bound by the evaluation of the kit's
        PSP models (KLU gave no gain, Section 4.9), and is over its budget
        as well, and the model benches with their planted fault take about
-       75 core-minutes against 25. The whole ``.ci/run`` on a clean clone
-       of 2026-12-24 took 608.6 core-minutes on 8 cores. ``.ci/run`` prints the wall and
-       CPU time of ``make test``, and the README gives each bench's CPU
-       minutes.
+       75 core-minutes against 25 before the planted fault was aimed at
+       one seed (R3-6). The whole ``.ci/run`` on a clean clone of commit
+       3d69c43 took 465.6 core-minutes on 8 cores. ``.ci/run`` prints the
+       wall and CPU time of ``make test``, and the README gives each
+       bench's core-minutes.
    * - R2-4
      - The README had no pin table, no operating conditions and no sequence
        table with clock counts, and never defined M1 to M4.
@@ -328,9 +330,14 @@ that is not built yet, which stands in ``signoff/pending``.
        pair held at rest so that no draw moves. At tt and ss_cold (seeds 1
        and 2, same machine, same time) the transient took 24 to 31% less
        CPU time with the same key bits, read errors and energy, and the
-       first bit came 0.07 to 0.11% earlier.
+       first bit came 0.07 to 0.11% earlier. With the present cell the
+       bench takes 0.5 ns steps at most, because with 1 ns steps ss_cold,
+       seed 1, stopped in the island ramp (pufrise design failures, Section
+       4.18).
      - Covered now: ``.ci/run`` prints its wall and CPU time, and the
-       README's run-time table gives each bench's minutes.
+       README's run-time table gives each bench's core-minutes. The whole
+       run on a clean clone of commit 3d69c43 took 65.1 minutes of wall
+       time and 465.6 core-minutes on 8 cores, against 70 minutes.
    * - R3-6
      - The planted fault cell_bitline reran the eight-seed model bench,
        about 30 core-minutes.

@@ -55,7 +55,7 @@ the sequencer is a standard cell on vddd, and the load now sits there.
 With minimum-size cross-coupled PMOS (P3, P4) and diode loads of a quarter of
 the pull-down strength, the cell at ss, 1.08 V, -40 C kept a latched state
 through M2 when it started from a 0.3 V remanent difference, so it returned
-its previous bit. P3 and P4 were widened to 0.6/0.3 um for the lowest |Vtp|,
+its previous bit. P3 and P4 were widened to 0.6/0.3 um for the lowest threshold magnitude,
 and the diode loads were made twelve fingers of the N1 geometry, so the M2
 loop gain stays far below one. The cell bench now reads a remanence of
 0.23 mV at ss_cold from a 279 mV residue.

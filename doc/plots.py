@@ -208,15 +208,17 @@ def plot_distances(found, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from recorded runs")
-    parser.add_argument("--wave", required=True, help="table written by python3 -m pufrise.wave")
+    parser.add_argument("--wave", help="table written by python3 -m pufrise.wave; without it the wake plots are left as they are")
     parser.add_argument("--array", required=True, nargs="+", help="spec folders of array runs")
     parser.add_argument("--chips", required=True, help="run folder of the chips bench at tt")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     try:
-        table, supplies = wave.read_table(arguments.wave)
-        times = plot_wake(table, supplies, out / "wake.png", out / "wake_eval.png")
+        times = {}
+        if arguments.wave:
+            table, supplies = wave.read_table(arguments.wave)
+            times = plot_wake(table, supplies, out / "wake.png", out / "wake_eval.png")
         found = flips(arguments.array)
         plot_flips(found, out / "flips.png")
         distances = chip_distances(arguments.chips)
@@ -224,9 +226,12 @@ def main(argv=None):
     except (PlotError, wave.WaveError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("wake sequence, ns after the wake request")
-    for name, when in times.items():
-        print(f"  {name:<10} {when:9.2f}")
+    if times:
+        print("wake sequence, ns after the wake request")
+        for name, when in times.items():
+            print(f"  {name:<10} {when:9.2f}")
+    else:
+        print("wake plots not drawn: no --wave table")
     print("flips, % of 64 bits")
     for corner in CORNERS:
         mean, seeds = found[corner]
@@ -234,7 +239,8 @@ def main(argv=None):
     print("inter-chip distance of 28 pairs, %")
     for seed, pairs in distances.items():
         print(f"  seed {seed}  mean {np.mean(pairs):.3f}  least {min(pairs):.2f}  greatest {max(pairs):.2f}")
-    for name in ("wake.png", "wake_eval.png", "flips.png", "chips_distance.png"):
+    drawn = ("wake.png", "wake_eval.png") if times else ()
+    for name in (*drawn, "flips.png", "chips_distance.png"):
         size = (out / name).stat().st_size
         print(f"{out / name}: {size / 1000:.0f} kB")
         if size > 100_000:

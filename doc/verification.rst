@@ -500,11 +500,11 @@ array at two crossings, seeds 1, 2                 2    10.2         5.3
 chips at six crossings, seeds 1, 2                 2    75.4         40.3
 make crossings, total of the five above                 126.7
 make crossings-macro, tt_hot_vddd_low, seeds 1, 2  2    79.0         39.8
-make remanence, seeds 1 and 2, previous cell      1    45.1         48.3
+make remanence, seeds 1 and 2, previous cell       1    45.1         48.3
 make grid, seeds 1 to 8, previous cell             2    49.7         25.6
 make remanence, seeds 1 and 2, present cell        2    38.4         19.4
 make grid, seeds 1 to 8, present cell              2    27.5         13.9
-make paired, tt and ss_cold, seeds 1 to 8, both    4    66.5         17.1
+make paired, tt and ss_cold, seeds 1 to 8          4    66.5         17.1
 cell at ss_cold and ff_hot, for comparison         1    4.9          5.2
 array at ss_cold and ff_hot, for comparison        1    13.6         13.6
 sleep deck at ss_cold_bcs with reltol 1e-4         1    14.8         15.1

@@ -37,7 +37,6 @@ Every figure of this datasheet holds over the conditions below.
 | Junction temperature | -40 | 27 | 125 | C |
 | clk frequency | | 50 | | MHz |
 | ibias | | 1 | | uA |
-| Off time from DOWN to the next wake, for a response independent of the last | 10 | | | ms |
 
 ## 3 Operation
 
@@ -98,74 +97,73 @@ standard cells.
 
 ## 5 Results
 
-The tables below give the figures of the benches on 2026-12-23 and 24, each
-from `signoff sim signoff/pufrise.toml BENCH` with the corners and seeds of
-its rows, which are the models, cells and seeds of the sign-off run. The
-whole `.ci/run` on a clean clone of 2026-12-24 gave the same figure for
-every row of the table, the macro at tt and ff_hot included (285.2 and
-285.1 ns, 0 read errors, 24.9 pJ at tt) with the sequencer synthesised
-after its le latch change, and caught all four planted faults. puf_cell
-is drawn, so every bench that holds the array simulates the extracted cell.
-The other analog blocks are hand-written transistor subcircuits, the
-sequencer is kit standard cells, and mismatch comes from the kit's models
-with signoff's fixed seeds. The sequencer was synthesised again after its
-le latch was changed for the stock flow (pufrise design failures, Section
-7.1), and the macro figures at ss_cold, sf_cold and fs_hot come from that
-netlist. Those at tt and ff_hot come from the netlist before the change.
+The tables below give the figures of the whole `.ci/run` on a clean clone of
+commit 3d69c43 on 2026-12-24 (run C of the datasheet), which is `signoff run
+signoff/pufrise.toml` with the corners and seeds of every row. puf_cell is
+drawn, so every bench that holds the array simulates the extracted cell
+(extracted). The header, power-good, reset generator, column mux and latch
+are hand-written transistor schematics (schematic), the sequencer is kit
+standard cells, and mismatch comes from the kit's models with signoff's
+fixed seeds. The run ends SIGNOFF OPEN: every failing row stands in
+`signoff/pending`, and all four planted faults are caught.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| readout_typical | 0 errors | 0 | tt, seeds 1 and 2 | met |
-| readout | 0 errors | 0 | every corner, seeds 1 and 2 | met |
-| wake_time | at most 1000 ns | 305.5 ns | ss_cold, worst seed (285.2 ns at tt, 285.1 ns at ff_hot, 305.3 ns at sf_cold and fs_hot) | met |
-| energy | at most 30 pJ | 24.9 pJ | tt, worst seed | met |
-| sleep_current | at most 200 nA | 175.8 nA | ff_hot (whole sign-off run of 2026-12-24) | met |
-| flips | mean at most 5% | 7.8% | ss_cold, mean of 8 seeds (6.5% at tt, 5.9% at ff_hot, 5.7% at sf_cold, 6.1% at fs_hot) | missed |
-| flips_stretch | mean at most 2% | 5.7% at best | sf_cold | stretch, printed |
-| uniqueness | 42 to 58% | 48.6 and 50.3% | tt, 2 seeds | met |
-| weight | 40 to 60% | 47.1 and 47.9% | tt, 2 seeds | met |
-| logic_reset | 0 unknown | 0 | directed test in Icarus | met |
-| tile_extracted | mean at most 10% | 1.6% | tt, mean of 8 seeds (0 to 6.25%), extracted tile against its schematic | met |
-| logic_bench | 0 failures | 0 | sequencer RTL around the real-number model in Icarus | met |
-| logic_checks | at least 64 | 1167 | same run | met |
-| flow_route | 0 violations | 0 | stock OpenROAD flow on the sequencer | met |
-| flow_slack | at least 0 ns | 0.124 ns | hold at the fast corner (setup 4.889 ns at slow), routed with extracted parasitics, 5% derate | met |
-| model_wake | within 15% | 0.08% | tt, seeds 1 and 2 (model 285.0 ns, transistors 285.2 ns) | met |
-| model_bits | at least 62 of 64 | 63 | tt, worst of 8 seeds (64 in six of them) | met |
-| noise_stretch | at most 1% | 1.6 to 4.7% | tt, 8 seeds, estimate from .noise (0.39 to 0.51 mV input-referred) | stretch, printed |
+| Row | Limit | Result | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| readout_typical | 0 errors | 0 | tt, seeds 1 and 2 | extracted cell | met |
+| readout | 0 errors | 0 | every corner, seeds 1 and 2 | extracted cell | met |
+| wake_time | at most 1000 ns | 305.12 ns | ss_cold, worst seed (285.04 ns at tt, 285.01 ns at ff_hot, 305.09 ns at sf_cold, 305.07 ns at fs_hot) | extracted cell | met |
+| energy | at most 30 pJ | 25.31 pJ | tt, worst seed | extracted cell | met |
+| sleep_current | at most 200 nA | 183.0 nA | ff_hot | extracted cell | met |
+| flips | mean at most 5% | 8.40% | ss_cold, mean of 8 seeds (5.66% at tt, 3.52% at ff_hot, 5.66% at sf_cold, 4.10% at fs_hot) | extracted cell | missed at tt, ss_cold and sf_cold |
+| flips_stretch | mean at most 2% | 3.52% at best | ff_hot | extracted cell | stretch, printed |
+| uniqueness | 42 to 58% | 49.9 and 50.8% | tt, 2 seeds | extracted cell | met |
+| weight | 40 to 60% | 50.0 and 49.8% | tt, 2 seeds | extracted cell | met |
+| logic_reset | 0 unknown | 0 | directed test in Icarus | RTL | met |
+| tile_extracted | mean at most 10% | 1.56% | tt, mean of 8 seeds (0 to 6.25%) | extracted tile against its schematic | met |
+| logic_bench | 0 failures | 0 | sequencer RTL around the real-number model in Icarus | RTL and model | met |
+| logic_checks | at least 64 | 1167 | same run | RTL and model | met |
+| flow_route | 0 violations | 0 | stock OpenROAD flow on the sequencer | routed sequencer | met |
+| flow_slack | at least 0 ns | 0.124 ns | worst of the slow and fast corners, routed with extracted parasitics, 5% derate | routed sequencer | met |
+| model_wake | within 15% | 0.015% | tt, worse of seeds 1 and 2 | model against extracted cell | met |
+| model_bits | at least 62 of 64 | 63 | tt, worst of 8 seeds (64 in seven of them) | model against extracted cell | met |
+| noise_stretch | at most 1% | 0 to 4.7% | tt, 8 seeds, estimate from .noise | model against extracted cell | stretch, printed |
 
-The flips row was met on the schematic of the same cell with estimated
-wiring at tt, ss_cold and sf_cold (4.3, 3.2 and 3.7%), and is missed with
-the drawn cell (pufrise design failures, Section 5.6).
+The flips row is met at ff_hot and fs_hot and missed at tt, ss_cold and
+sf_cold. The schematic of the same cell flips 3.52% at tt and 7.23% at
+ss_cold on the same seeds, but the drawn and the schematic array do not
+draw the same mismatch. The drawn array with its extracted capacitors
+removed flips 6.84% at tt and 8.59% at ss_cold under the same draws, so the
+wiring does not cause the excess (doc/verification.rst, Section 6). Three
+recorded attempts on the cell left the row open (pufrise design failures,
+Sections 3.12 to 3.14).
 
-The project adds rows of its own for the plan's budgets. pg_threshold and
-ramp_time come from the header bench in the whole `.ci/run` on a clean clone
-of 2026-12-24.
+The project adds rows of its own for the plan's budgets, from the same run.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| pg_threshold | at least 90% of vdda | 99.86% | worst of five corners | met |
-| ramp_time | at most 300 ns | 40.6 ns | ss_cold | met |
-| island_droop | at most 10% | 8.1% | ff_hot, worst seed | met |
-| eval_charge | at most 12.5 fC | 46.5 to 164.7 fC | ss_cold to ff_hot, seeds 1 and 2 | missed |
-| remanence | at most 1 mV | 82.4 mV | tt (360.9 mV at ss_cold, 0.16 mV at ff_hot) | missed |
-| ibias_sleep | at most 50 mV | -0.17 mV | ff_hot (whole sign-off run of 2026-12-24) | met |
+| Row | Limit | Result | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| pg_threshold | at least 90% of vdda | 99.83% | worst of five corners (tt) | schematic | met |
+| ramp_time | at most 300 ns | 42.7 ns | ss_cold | schematic | met |
+| island_droop | at most 10% | 9.28% | ff_hot, worst of 8 seeds | extracted cell | met |
+| eval_charge | at most 12.5 fC | 63.3 to 142.5 fC | ss_cold to ff_hot, seeds 1 and 2 | extracted cell | missed |
+| remanence | at most 1 mV | 0.54 mV | ss_cold, nominal (0.39 mV at tt, 0.009 at ff_hot, 0.44 at sf_cold, 0.0005 at fs_hot) | extracted cell | met |
+| ibias_sleep | at most 50 mV | -0.17 mV | ff_hot | extracted cell | met |
 
 Every open item stands in `signoff/pending` with its reason.
 
 The drawn tile has its own configuration, signoff/puf_tile.toml, which ends
-SIGNOFF PASS with the results below (`signoff run signoff/puf_tile.toml`,
-2026-12-24).
+SIGNOFF PASS in the same run.
 
 | Check or row | Limit | Result | Where |
 |---|---|---|---|
 | drc | 0 errors | 0 | puf_cell and puf_tile, kit KLayout deck |
 | lvs | match | match | puf_cell and puf_tile |
 | tile_resolved | at most 0 cells | 0 | tt, ss_cold and ff_hot, 2 seeds each, extracted tile |
+| puf_cell.area_um2 | | 95.3 um2 | drawn box of the cell; the pitch is 10.38 by 8.48 um (88.0 um2) |
 
 The layout and its verification are described in doc/layout.rst, and the
 runs made outside CI (crossings, remanence of the whole array, the full grid
-of supply and temperature) in doc/verification.rst.
+of supply and temperature, and the drawn array with and without its
+extracted capacitors) in doc/verification.rst.
 
 ## 6 Use
 
@@ -184,17 +182,19 @@ key of the first. `make pictures` renders doc/puf_cell.png and
 doc/puf_tile.png with KLayout. `make help` lists every target, and one bench
 runs at one corner with `make sim BENCH=array CORNER=ss_cold`, which takes two
 mismatch seeds where a row on the bench is sampled. `make crossings`,
-`make crossings-macro`, `make remanence` and `make grid` make the runs that
-doc/verification.rst records. They are not run in CI.
+`make crossings-macro`, `make remanence`, `make grid` and `make paired`
+make the runs that doc/verification.rst records, and `make sensitivity`
+and `make sensitivity-caps` print the mismatch weights of the cell. They
+are not run in CI.
 
 `make wake-wave` runs the macro deck at tt with the wake nodes saved and
-tables the waveform of seed 1 in build/wake. It runs seeds 1 and 2, because
-`signoff sim` takes no single sample, and took 68 CPU minutes on 2026-12-24
-with other runs on the machine. `make plots` then draws the datasheet's
-plots in doc/ from that table and from the array and chips runs of the
-pufrise datasheet, Section 5.1, kept as build/exp/array_tt,
-build/exp/array_all and build/exp/chips_tt (`EXP=...` names another
-folder). Neither target runs in CI.
+tables the waveform of seed 1 in build/wake. It runs seeds 1 and 2 at once,
+because `signoff sim` takes no single sample. `make plots` then draws the
+datasheet's plots in doc/ from that table and from array and chips runs
+kept as build/exp/array_tt, build/exp/array_all and build/exp/chips_tt
+(`EXP=...` names another folder). `python3 doc/plots.py` without `--wave`
+draws only the flips and distance plots, as the present ones were drawn
+from the whole CI run. Neither target runs in CI.
 
 ## 7 Sign-off
 
@@ -213,38 +213,42 @@ does not install because `make test` draws no plot.
 
 ## 8 Run time
 
-The benches took the CPU times below on 2026-12-23 and 24, measured on an
-8-core machine that other simulations shared, so a run alone is faster.
+The table gives each bench's core-minutes in the whole `.ci/run` on a clean
+clone of commit 3d69c43 on 8 cores (run C of the datasheet), from
+`python3 -m pufrise.runtime build/signoff/pufrise/spec`. Each run of a
+bench is one single-threaded process, so the time from its command file to
+its last written file is the core time it held. With eight runs at once on
+eight cores, a run takes longer than alone.
 
-| Bench | Runs in CI | CPU minutes a run |
+| Bench | Runs in CI | Core-minutes, all runs |
 |---|---|---|
-| macro | 5 corners, 2 seeds | about 20 alone at tt, 31 to 45 with other runs on the machine |
-| array | 5 corners, 8 seeds | about 1.5 at tt (five power-ups) |
-| chips | tt, 2 seeds | about 6 |
-| cell | 5 corners, 2 seeds and a nominal run | about 1 |
-| sleep | ff_hot | about 5 |
-| header | 5 corners | under 0.1 |
-| reset | once | under 0.1 |
-| tile | tt, 8 seeds | about 2 for all 8 seeds, and as much again for the planted fault |
-| powerup (puf_tile) | 3 corners, 2 seeds | about 1.4 for all six runs |
-| model | tt, 8 seeds | about 3.7, and the planted fault cell_bitline reruns all 8 seeds |
-| model_timing | tt, 2 seeds | about 7.5 |
+| macro | 5 corners, 2 seeds | 297.3 (27 to 31 a run) |
+| array | 5 corners, 8 seeds | 79.9 |
+| model | tt, 8 seeds | 26.7 |
+| model_timing | tt, 2 seeds | 13.9 |
+| cell | 5 corners, 2 seeds and a nominal run | 12.5 |
+| chips | tt, 2 seeds | 10.0 |
+| sleep | ff_hot | 6.6 |
+| tile | tt, 8 seeds | 1.7 |
+| flow | once | 1.2 |
+| header | 5 corners | 0.1 |
 | logic | once | under 0.1 |
-| flow | once | about 1.3 |
+| reset | once | under 0.1 |
+| total of the benches of signoff/pufrise.toml | 94 runs | 449.9 |
 
-The whole `.ci/run` on a clean clone of 2026-12-24 on 8 cores took 90.2
-minutes of wall time and 608.6 core-minutes for `make test`, against the
-plan's 180 core-minutes (review finding R2-3, open). The ten macro runs,
-eight of them at once, took 35 to 42 minutes of wall time each (2114 to
-2545 s of transient analysis), and the CPU time of a run grows when every
-core is busy. By the runs alone the
-macro takes about 200 core-minutes, the array 60, the model benches with
-their planted fault about 75 and the rest about 60. The macro bench keeps
-gear at reltol 1e-4. trtol 2 at reltol 1e-3 took about 30% fewer time
-points, but stopped at ss_cold once the sequencer was synthesised again,
-and every looser setting stopped at some corner (pufrise design failures,
-Sections 4.5 and 4.11 to 4.17). The array keeps reltol 1e-4 because reltol
-1e-3 changed its bits, and KLU did not shorten it (Section 4.9).
+The planted faults are run after the benches, at once, and took 7.3
+minutes of wall time; signoff/puf_tile.toml, pytest and the logic tests
+took about half a minute before them, and the benches 57.3 minutes.
+
+The whole `.ci/run` took 65.1 minutes of wall time and 465.6
+core-minutes for `make test`, which `.ci/run` prints, against a limit of
+70 minutes of wall time and the plan's 180 core-minutes (review finding
+R2-3, open). The ten macro runs set the wall time: eight of them run at
+once and the other two after them. The macro bench uses KLU, an ideal
+200 ps bench clock on clk and 0.5 ns steps at most, at gear and reltol
+1e-4, because every looser setting stopped at some corner (pufrise design
+failures, Sections 4.5, 4.11 to 4.18). The array keeps reltol 1e-4 because
+reltol 1e-3 changed its bits, and KLU did not shorten it (Section 4.9).
 
 ## 9 Documents
 
@@ -252,4 +256,4 @@ Sections 4.5 and 4.11 to 4.17). The array keeps reltol 1e-4 because reltol
 - doc/design_review.rst: findings of the plan's review and where each is covered.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/layout.rst: the drawn cell and tile, their matching and verification.
-- doc/verification.rst: runs recorded outside CI (crossings, remanence of the whole array, the full supply and temperature grid).
+- doc/verification.rst: runs recorded outside CI (crossings, remanence of the whole array, the full supply and temperature grid, the drawn array with and without its extracted capacitors).
