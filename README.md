@@ -133,7 +133,7 @@ sf_cold. The schematic of the same cell flips 3.52% at tt and 7.23% at
 ss_cold on the same seeds, but the drawn and the schematic array do not
 draw the same mismatch. The drawn array with its extracted capacitors
 removed flips 6.84% at tt and 8.59% at ss_cold under the same draws, so the
-wiring does not cause the excess (doc/verification.rst, Section 6). Three
+wiring does not cause the excess (pufrise verification records, Section 6). Three
 recorded attempts on the cell left the row open (pufrise design failures,
 Sections 3.12 to 3.14).
 
