@@ -36,6 +36,13 @@ TIMED         =  TIMEFORMAT="$@ $$bench: %R s wall, %U s user, %S s system"; tim
 # mean of every figure over the seeds of one run folder
 MEANS         =  awk '{ sum[$$1] += $$3; count[$$1]++ } END { for (name in sum) printf "%-26s %10.4g\n", name, sum[name] / count[name] }'
 
+# puf_cell extracted by signoff into folder $(1), with signoff's output in
+# $(2) and its log in $(3)
+extract_cell = $(SIGNOFF) extract signoff/pufrise.toml puf_cell --to $(1) --out $(2) > $(3) 2>&1 || { cat $(3); exit 1; }
+# signoff/pufrise.toml copied to $(2) with netlist $(1) as the schematic of
+# puf_cell in place of its layout, checked for the change
+cell_config = sed 's|^layout = "build/layout/puf_cell.gds"|schematic = "$(1)"|' signoff/pufrise.toml > $(2); grep -q '$(1)' $(2)
+
 # benches named by a sampled row of any configuration
 SAMPLED  := $(sort $(shell awk '/^\[/ { if (sampled && bench) print bench; sampled = bench = "" } \
               $$1 == "figure" { split($$3, part, "[\".]"); bench = part[2] } \
@@ -127,7 +134,7 @@ model: $(SYNTH) $(LAYOUT)
 # model bit is not the transistor bit.
 model-check: $(LAYOUT)
 	rm -rf $(CHECK) && mkdir -p $(CHECK)
-	$(SIGNOFF) extract signoff/pufrise.toml puf_cell --to $(CHECK)/extracted --out $(CHECK)/signoff > $(CHECK)/extract.log 2>&1 || { cat $(CHECK)/extract.log; exit 1; }
+	$(call extract_cell,$(CHECK)/extracted,$(CHECK)/signoff,$(CHECK)/extract.log)
 	$(PYTHON) -m pufrise.model --seed $(SEED) --cell $(CHECK)/extracted/puf_cell.spice --out $(CHECK)
 
 # The weights come from altering the schematic's devices by name, so the
@@ -141,11 +148,10 @@ sensitivity:
 # schematic's names, so the devices keep their names for the perturbations.
 sensitivity-caps: $(LAYOUT)
 	rm -rf $(SENS_CAPS) && mkdir -p $(SENS_CAPS)
-	$(SIGNOFF) extract signoff/pufrise.toml puf_cell --to $(SENS_CAPS)/extracted --out $(SENS_CAPS)/signoff > $(SENS_CAPS)/extract.log 2>&1 || { cat $(SENS_CAPS)/extract.log; exit 1; }
+	$(call extract_cell,$(SENS_CAPS)/extracted,$(SENS_CAPS)/signoff,$(SENS_CAPS)/extract.log)
 	test $$(grep -c '^C' $(SENS_CAPS)/extracted/puf_cell.spice) -gt 0
 	{ sed '/^\.ends/,$$d' ip/puf_cell.spice; echo '* capacitors of the extracted cell'; grep '^C' $(SENS_CAPS)/extracted/puf_cell.spice; echo '.ends puf_cell'; } > $(SENS_CAPS)/puf_cell.spice
-	sed 's|^layout = "build/layout/puf_cell.gds"|schematic = "$(SENS_CAPS)/puf_cell.spice"|' signoff/pufrise.toml > $(SENS_CAPS)/pufrise.toml
-	grep -q '$(SENS_CAPS)/puf_cell.spice' $(SENS_CAPS)/pufrise.toml
+	$(call cell_config,$(SENS_CAPS)/puf_cell.spice,$(SENS_CAPS)/pufrise.toml)
 	$(SIGNOFF) sim $(SENS_CAPS)/pufrise.toml sensitivity --corner $(CORNER) --schematic --out $(SENS_CAPS)/$(CORNER)
 	@cat $(SENS_CAPS)/$(CORNER)/spec/sensitivity/$(CORNER)/sensitivity.txt
 
@@ -200,12 +206,11 @@ grid: $(LAYOUT)
 # keeps its place in the netlist and draws the same mismatch.
 paired: $(LAYOUT)
 	rm -rf $(PAIRED) && mkdir -p $(PAIRED)/with $(PAIRED)/without
-	$(SIGNOFF) extract signoff/pufrise.toml puf_cell --to $(PAIRED)/with --out $(PAIRED)/extract > $(PAIRED)/extract.log 2>&1 || { cat $(PAIRED)/extract.log; exit 1; }
+	$(call extract_cell,$(PAIRED)/with,$(PAIRED)/extract,$(PAIRED)/extract.log)
 	grep -v '^C' $(PAIRED)/with/puf_cell.spice > $(PAIRED)/without/puf_cell.spice
 	test $$(grep -c '^C' $(PAIRED)/with/puf_cell.spice) -gt 0
 	@for variant in with without; do \
-	  sed 's|^layout = "build/layout/puf_cell.gds"|schematic = "$(PAIRED)/'$$variant'/puf_cell.spice"|' signoff/pufrise.toml > $(PAIRED)/$$variant.toml; \
-	  grep -q '$(PAIRED)/'$$variant'/puf_cell.spice' $(PAIRED)/$$variant.toml || exit 1; \
+	  $(call cell_config,$(PAIRED)/'$$variant'/puf_cell.spice,$(PAIRED)/$$variant.toml) || exit 1; \
 	  bench=array; { $(TIMED) $(SIGNOFF) sim $(PAIRED)/$$variant.toml array --corner $(PAIRED_CORNERS) --schematic --samples 8 -j $(JOBS) --out $(PAIRED)/$$variant/run; } \
 	    > $(PAIRED)/$$variant.txt 2>&1; \
 	  echo "== $$variant"; grep -E "^row |wall" $(PAIRED)/$$variant.txt; \
