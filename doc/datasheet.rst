@@ -87,7 +87,7 @@ rst_n      vddd    input      Asynchronous sequencer reset, active low
 wake       vddd    input      Wake request, rising edge
 key        vddd    output     Serial key bit
 key_valid  vddd    output     High for one clock with each key bit
-busy       vddd    output     High from the wake request until the island is discharged, and for 8 clocks after rst_n
+busy       vddd    output     Rises on the third rising clk edge after wake rises and stays high until the island is discharged; high while rst_n is low and for 10 clocks after rst_n is released
 fault      vddd    output     Set when pg has not risen 48 clocks after the header enable, cleared by the next wake
 =========  ======  =========  ============================================================
 
@@ -509,10 +509,14 @@ between wakes.
 9.4 Clock, reset and supplies
 -----------------------------
 
-clk must run from the wake request until busy falls, because the sequencer
-times the ramp, evaluation and read-out in clocks. rst_n may be asserted at
-any time. The macro then switches the island off at once and holds busy
-for 8 clocks while the island discharges. A wake must be at least 2 clocks
+clk must run from the wake request until busy has risen and fallen again,
+because the sequencer times the ramp, evaluation and read-out in clocks.
+busy is still low just after the wake request: it rises on the third rising
+clk edge after wake rises (two synchroniser flops and the edge detector).
+rst_n may be asserted at any time. The macro then switches the island off
+at once and holds busy high while rst_n is low and for 10 clocks after
+rst_n is released: 2 clocks of the reset synchroniser and the 8 clocks of
+DOWN, in which the island discharges. A wake must be at least 2 clocks
 wide. When fault is set, power-good did not arrive within 48 clocks and the
 cycle ended without a key. The next wake clears fault. The order in which
 vdda and vddd come up was not simulated, so rst_n should be held low until

@@ -347,3 +347,10 @@ that is not built yet, which stands in ``signoff/pending``.
        fails below the model_bits bar: 64 of 64 bits on the clean design, 0
        of 64 with the fault, about 4 CPU minutes a run.
      - Covered now: the fault entry cell_bitline.
+   * - R3-7
+     - A host reading busy right after raising wake sees it low, may stop
+       clk, and loses the wake.
+     - medium
+     - Pin tables and pufrise datasheet, Section 9.4: third clk edge; 10
+       clocks after rst_n release.
+     - None: documents only.

@@ -23,7 +23,7 @@ The macro has the ports below. vddi, the island rail, is internal.
 | wake | vddd | input | Wake request, rising edge, at least 2 clocks wide, seen low after rst_n before an edge counts |
 | key | vddd | output | Serial response bit |
 | key_valid | vddd | output | High for one clock with each key bit |
-| busy | vddd | output | High from the wake request until the island is discharged, and for 8 clocks after rst_n |
+| busy | vddd | output | Rises on the third rising clk edge after wake rises and stays high until the island is discharged; high while rst_n is low and for 10 clocks after rst_n is released |
 | fault | vddd | output | Set when power-good did not come within 48 clocks, cleared by the next wake |
 
 ## 2 Operating conditions
